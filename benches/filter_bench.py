@@ -52,7 +52,9 @@ Vd0 d0 0 dc {d0}
 XDUT inp inn outp outn vcmo vcmref vtail vbias d3 d2 d1 d0 vdd 0 bpf
 * next stage's replica: one unit biased from the filter's ports, its outputs held at the
 * next stage's CM, plus 50 fF a side
-XREP outp outn rop ron vcmo vtail vbias vdd 0 gm_cell
+* (fed from its own supply source, so that the filter's supply current is the filter's alone)
+XREP outp outn rop ron vcmo vtail vbias vddr 0 gm_cell
+Vddr vddr 0 dc {vdd}
 Vrop rop 0 dc {vcm}
 Vron ron 0 dc {vcm}
 Clp outp 0 {cload}
@@ -238,7 +240,9 @@ def mode_thd():
     tstop = (periods_settle + periods_rec) * tper
     sinp = f"sin({V_CM_IN} {A_THD / 2} {fc:.6g})"
     sinn = f"sin({V_CM_IN} {-A_THD / 2} {fc:.6g})"
-    ctl = (f"tran {tper / ppp:.4g} {tstop:.6g} 0 {tper / ppp:.4g}\n"
+    # reltol 1e-5: at the default 1e-3 the harmonics of a -50 dBc record read about 0.4 dB off
+    ctl = ("option reltol=1e-5\n"
+           f"tran {tper / ppp:.4g} {tstop:.6g} 0 {tper / ppp:.4g}\n"
            "set wr_singlescale\n"
            "wrdata thd_out.txt v(outp)-v(outn)")
     run_ngspice("thd", deck("* Olatune THD at fc", temp, vdd, code, ctl, sinp=sinp, sinn=sinn))
@@ -298,17 +302,38 @@ def mode_power():
     pick, _ = search()
     code = pick_fields(pick)[0]
     temp, vdd = run_temp_vdd()
+    # Each branch's current from copies fed by their own supply sources and biased from the
+    # trimmed filter's own nets: one unit (inputs and outputs held at 1.1 V), one CMFB (its
+    # node pair held at 1.1 V), and one bias with its DAC at the same code.
+    extra = "\n".join([
+        "Vcmh cmh 0 dc 1.1",
+        "Vddu vddu 0 dc {vdd}", "Xpu cmh cmh cmh cmh cmh vtail vbias vddu 0 gm_cell",
+        "Vddc vddc 0 dc {vdd}", "Xpc cmh cmh pcv vcmref vbias vddc 0 cmfb",
+        "Vddb vddb 0 dc {vdd}", "Xpb pvb piref pvcmr vddb 0 bias_cgm",
+        "Xpd d3 d2 d1 d0 piref pvt vddb 0 trim_dac",
+    ]).replace("{vdd}", f"{vdd}")
     # idle supply current from a transient (tool-notes: a failed operating point silently
     # turns into a transient one), mean over the last microsecond of three
     ctl = "\n".join([
         "tran 5n 3u 0 5n",
         "meas tran iavg avg i(vdd) from=2u to=3u",
-        "echo \"iavg_raw = $&iavg\"",
+        "meas tran iu avg i(vddu) from=2u to=3u",
+        "meas tran ic avg i(vddc) from=2u to=3u",
+        "meas tran ib avg i(vddb) from=2u to=3u",
+        "echo \"iavg_raw = $&iavg\"", "echo \"iu_raw = $&iu\"",
+        "echo \"ic_raw = $&ic\"", "echo \"ib_raw = $&ib\"",
     ])
-    out = run_ngspice("power", deck("* Olatune supply power", temp, vdd, code, ctl))
+    text = deck("* Olatune supply power", temp, vdd, code, ctl)
+    text = text.replace("\n.control", "\n" + extra + "\n.control", 1)
+    out = run_ngspice("power", text)
     i_tot = -_grab(out, "iavg_raw")
+    iu, ic, ib = (-_grab(out, k) for k in ("iu_raw", "ic_raw", "ib_raw"))
     emit("code", code)
     emit("i_total_ua", i_tot * 1e6)
+    emit("i_unit_ua", iu * 1e6)
+    emit("i_cmfb_ua", ic * 1e6)
+    emit("i_bias_dac_ua", ib * 1e6)
+    emit("i_units_all_ua", 10 * iu * 1e6)   # the filter has ten units
     emit("p_mw", i_tot * vdd * 1e3)
 
 

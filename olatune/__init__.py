@@ -1,0 +1,2 @@
+"""Olatune's Python tools: the THD extractor (`olatune.thd`) and the trim search's pick
+(`olatune.trim`). numpy and scipy only."""
