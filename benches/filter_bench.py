@@ -451,7 +451,8 @@ def mode_cmfb():
 def load_ratio(temp, vdd, code):
     """Conductance that one CMFB puts on an integrating node, over Gm3 (one unit's fully
     differential transconductance, 2 g_d), both measured at 1 MHz in this corner on copies
-    biased from the trimmed filter's own nets."""
+    biased from the trimmed filter's own nets. The conductance is the real part of the
+    node's admittance (the sense MIM across each resistor adds only a susceptance)."""
     extra = "\n".join([
         "* a CMFB on a node pair driven differentially at 1.1 V CM",
         "Vlp lp 0 dc 1.1 ac 0.5", "Vln ln 0 dc 1.1 ac 0.5 180",
@@ -463,7 +464,7 @@ def load_ratio(temp, vdd, code):
     ])
     ctl = "\n".join([
         "ac lin 1 1meg 1meg",
-        "let gnode = mag(i(vlp))/0.5",
+        "let gnode = abs(real(i(vlp)))/0.5",
         "let gm3 = 2*mag(i(vuop))",
         "let lr = gnode/gm3",
         "echo \"lr_raw = $&lr\"",

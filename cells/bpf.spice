@@ -50,20 +50,17 @@ Xcmbp outp outn vcmo vcmref vbias vdd vss cmfb
 Xcmlp lpp lpn vcm_lp vcmref vbias vdd vss cmfb
 
 * ---- integrating capacitors (F2) ----
-* C_int per node to ground; with the CMFB's sense MIMs, the units' output and input
-* capacitance and the next stage's replica this makes about 3 pF. R_z in series gives the
-* lead w R_z C_int that cancels the residual excess phase of Gm1 and Gm2 (mirror pole).
-* MIM: 2 fF/um^2, 38 x 38 um = 2.9 pF.
-.param cint_w = 38 cint_l = 38 rz_l = 1.0
-XCbp1 outp zbp1 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
-XCbp2 outn zbp2 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
-XClp1 lpp zlp1 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
-XClp2 lpn zlp2 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
-* R_z: res_high_po 5 um wide: 65 Ohm per um of body plus about 67 Ohm of head, so the
-* 100 to 200 Ohm the plan asks fits in a few um; length set from the measured excess
-* phase (docs/design-notes.md).
-XRzbp1 zbp1 vss vss sky130_fd_pr__res_high_po W=5 L={rz_l}
-XRzbp2 zbp2 vss vss sky130_fd_pr__res_high_po W=5 L={rz_l}
-XRzlp1 zlp1 vss vss sky130_fd_pr__res_high_po W=5 L={rz_l}
-XRzlp2 zlp2 vss vss sky130_fd_pr__res_high_po W=5 L={rz_l}
+* C per node to ground: 35 x 35 um MIM (2 fF/um^2) = 2.45 pF, plus the CMFB's 0.39 pF sense
+* MIM (to vcm, an AC ground for the differential signal), the units' drains and gates and the
+* next stage's replica: about 3 pF per node, which puts tt at mid-code (trim, tt: code 7,
+* 9.85 MHz; code 8, 10.25 MHz).
+* No series R_z (F2): each unit lags about 1.5 deg at 10 MHz (mirror pole near 370 MHz,
+* cell_thd, tt), which raises Q, while the nodes' conductance (CMFB sense, CMFB and unit
+* outputs, about 0.27 Gm3 in all) lowers it more; a lead from R_z made the gain at fc
+* -1.5 dB at tt against -0.3 dB without it (docs/design-notes.md, bpf).
+.param cint_w = 35 cint_l = 35
+XCbp1 outp vss sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
+XCbp2 outn vss sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
+XClp1 lpp vss sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
+XClp2 lpn vss sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
 .ends bpf

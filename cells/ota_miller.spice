@@ -30,10 +30,12 @@ xm6a out inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 xm6b out inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6c out inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6d out inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller capacitor Cc = 1.5 pF (MIM 27.4 x 27.4 um) sets the loop's unity gain: 65 kHz at
-* tt (target 20 to 200 kHz at every corner). The 1 pF MIM at out puts the output pole
-* near 2 MHz, so that the loop gain keeps falling past the Miller zero gm2/Cc: below
-* -40 dB at 20 MHz.
-xcc a out sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+* Miller capacitor Cc = 0.5 pF (MIM 15.8 x 15.8 um) sets the loop's unity gain: 36 kHz at
+* tt, 38 kHz at slow_cold (tail_loop; target 20 to 200 kHz at every corner). It was 1.5 pF
+* (65 kHz) while the op-amp drove a PMOS source; through the steal NMOS the loop has about
+* a fifth of that gain. The 1 pF MIM at out (to vss: the steal NMOS's gate is a
+* vss-referenced level) puts the output pole near 2 MHz, so that the loop gain keeps
+* falling past the Miller zero gm2/Cc: below -40 dB at 20 MHz.
+xcc a out sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends ota_miller

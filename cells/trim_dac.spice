@@ -99,6 +99,10 @@ XM0i0 n0i dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 * --- output side: the vtail diode (the convention device) and the mirror segments,
 *     bit k segment ON when d_k = 1 ---
 XMO vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vtail bypass to vdd: MIM 30 x 30 um (1.8 pF). The 22 tails' gates hang on vtail; without it
+* vtail lags vdd at 10 MHz (the diode's 1/gm into their gate capacitance) and picks up the
+* units' signal, so supply ripple and crosstalk reach every tail's source (PSRR).
+XCvt vtail vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XSFo vtail vdd nfo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFo0 nfo dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFo1 nfo dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
