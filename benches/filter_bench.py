@@ -33,7 +33,12 @@ V_CM_IN = 1.1           # V: input common mode
 R_SRC = 500.0           # Ohm per input leg (1 kOhm differential source)
 C_LOAD = "50f"          # per output side, beside the replica unit
 A_THD = 0.1             # V peak differential for the THD row
-F_TARGET = 10.0         # MHz
+F_TARGET = 10.0         # MHz: the specification's centre frequency
+# The search aims at the middle of the drift that remains at a held code (design review F6):
+# from 27 C, 1.8 V to -40/85 C and 1.71/1.89 V the trimmed fc moved -4.4..+0.1% (tt),
+# -3.2..+0.3% (slow_cold) and -6.2..+1.6% (fast_hot) (signoff sim signoff/olatune.toml trim,
+# the three corners, aim 10.0 MHz): middles -2.1, -1.5 and -2.3%, so the aim is 10 MHz / 0.98.
+F_AIM = 10.2            # MHz
 AC_START, AC_STOP, AC_PPD = 3e6, 30e6, 400   # AC sweep for fc, Q and gain (points a decade)
 NGSPICE_TIMEOUT = 1500  # s, one session; a time-out is a failure
 
@@ -188,7 +193,10 @@ def search():
     with open(os.path.join(d, "search_record.txt"), "w") as f:
         for code, fc in enumerate(fcs):
             f.write(f"{code} {fc:.6f}\n")
-    pick = trim_mod.pick_code(list(range(16)), fcs, target=F_TARGET)
+    pick = trim_mod.pick_code(list(range(16)), fcs, target=F_AIM)
+    # the range row asks how far 10 MHz itself lies inside codes 0 and 15
+    pick["range_margin_pct"] = trim_mod.pick_code(list(range(16)), fcs,
+                                                  target=F_TARGET)["range_margin_pct"]
     return pick, fcs
 
 

@@ -51,3 +51,70 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    the share). A PTAT/R share rises about +0.28 %/K where g_d needs about +0.45 %/K, so a PTAT
    share alone cannot close it: a lower-TC current is subtracted instead. The filter's own
    figure is fc_trimmed over temperature (`trim`).
+
+## gm_cell (gm_pair, gm_tail, ota_miller)
+
+1. **Op-amp input headroom.** An NMOS-input tail op-amp had its tail node at 11 mV at
+   slow_cold: its inputs (PMOS-diode levels) sit near 0.5 V there. Fix: a pseudo-differential
+   first stage (two PMOS with sources at vdd, NMOS mirror).
+2. **Op-amp offset.** A PMOS second stage put the first stage's output 0.23 V away from the
+   mirror diode: 3.8% error in I_SS. Fix: a second stage density-matched to the first.
+3. **Model bins.** A single wide device does not copy a narrow one (a PMOS of W=12 gave 8.9 uA
+   instead of 3 x 3.5 uA; the same for lvt and W=6 devices). Fix: every copy is a separate
+   instance of the same geometry.
+4. **Follower switched off under mismatch.** A variant with a separate sink at F and V_Q pinned
+   to V_P moved the follower's current by dV/R1 for each mV of offset; it switched off in about
+   a quarter of 12 mismatch samples, and could not absorb a 20 mV CM step with R1 inert. Fix:
+   the loop sets the follower's current, and the follower's shunt device is the tail's sink.
+5. **Sense filter too small.** 93 kOhm into the op-amp's input raised the unit's lag at 10 MHz
+   from 1.7 to 2.9 deg. Fix: about 0.5 MOhm (W=0.35 L=540).
+6. **A sweep of R (F4).** cell_thd, tt: R about 1.0 / 1.2 (chosen) / 1.7 kOhm gives
+   improvement_db 11.7 / 11.2 / 10.1 and m_ratio 0.89 / 0.87 / 0.83.
+7. **Supply ripple through the follower's source (PSRR).** The op-amp drove the gate of the
+   follower's PMOS source, a level held to vss at 10 MHz by the op-amp's output capacitor, so
+   vdd ripple moved the follower's current, Q and the tail current of every cell; mismatch
+   turned that into a differential output: psrr_db 16.5 dB worst of 30 (`psrr`, tt, 30
+   samples). Splitting the supplies of one sample (a scratch copy of bpf with the units, the
+   CMFBs and bias+DAC on separate sources) put 97% of it in the units. Fix: the source is three
+   copies of the vtail device with their gates on vtail (vtail bypassed to vdd in trim_dac),
+   and the op-amp steals part of it with an NMOS whose gate, like the op-amp's output
+   capacitor, is referenced to vss: 31.5 dB worst of 30, 7 samples under 35 dB (`psrr`, tt).
+8. **Latched operating point of the steal.** With the steal NMOS alone, the operating point
+   found Y at 0.1 V, the follower conducting backwards into the steal and the op-amp at the
+   rail, with I_SS 10.6 uA instead of 7 uA (cell_thd, tt). Fix: five vbias units in series with
+   the steal cap it near 5 uA, below the source's 10.5 uA, so Y cannot be pulled down.
+9. **Tail loop too slow after the change.** Through the steal NMOS the loop lost about four
+   fifths of its gain: unity gain 12 kHz (tail_loop, tt), under the plan's 20 kHz. Fix: Cc
+   1.5 pF to 0.5 pF: 36 kHz at tt, 38 kHz at slow_cold, phase margin 84 deg.
+
+## bpf
+
+1. **Centre frequency 13% low at mid-code.** With 2.9 pF MIMs per node, tt landed at code 11
+   (`trim`, tt): the CMFB's 0.39 pF sense MIM (to vcm, an AC ground for the differential
+   signal), the units' drains and gates and the replica add about 0.45 pF a node. Fix: 35 x 35 um
+   MIMs (2.45 pF): code 7 gives 9.85 MHz and code 8 10.25 MHz at tt.
+2. **R_z made the gain worse (F2).** With R_z (about 150 Ohm) in series with each integrating
+   MIM the trimmed gain at tt was -1.51 dB and Q 3.42; without it -0.32 dB and Q 3.91
+   (`trim`, tt, two copies of the project). Cause: the nodes' conductance (CMFB sense, CMFB and
+   unit outputs, about 0.27 Gm3 over both nodes against the plan's 0.08) lowers Q by more than
+   the units' 1.5 deg lag raises it; R_z's lead only adds to the loss. Fix for this cut: no R_z.
+   The lag is over the plan's 0.3 deg budget and the node conductance over its 8%; the gain row
+   holds at the three corners (-0.56 to -0.17 dB). Raising the units' output resistance and
+   then restoring a lead is the second cut's work.
+3. **fc out of the row at fast_hot, -40 C, 1.71 V.** With the search aimed at 10 MHz, fast_hot
+   chose code 1 (9.88 MHz at 27 C, 1.8 V), which fell to 9.27 MHz at -40 C, 1.71 V (`trim`,
+   fast_hot). Cause: fc falls with the supply (tt, -40 C: the DAC's current -4.7% and the
+   unit's g_d -3.1% from 1.89 to 1.71 V, `dac` and `cell_thd` with --at), so the drift at a held
+   code is not centred on the search's point. Fix (F6): the search aims at the middle of that
+   drift, 10.2 MHz (filter_bench.py): fc 9.71 to 10.44 MHz over all corners, temperatures and
+   supplies. The supply sensitivity itself stays for the corners issue.
+
+## Filter benches
+
+1. **No CM loop through the CMFB's ports.** A Middlebrook probe on the wires from the node pair
+   to the CMFB's p and n measured a loop gain near zero: the sense and the CM output share
+   those pins, so the whole loop closes inside the block. Fix: the `cmfb` bench probes a
+   bench-local copy of cmfb whose pair gates on `vcm` are moved to a probe node (validated on
+   a toy loop of known gain: 50 at DC, 159 MHz unity gain, 91 deg, as computed by hand).
+2. **load_ratio read 0.073 against 0.033 in the block bench.** The magnitude of the node's
+   admittance at 1 MHz counted the sense MIM's susceptance. Fix: the real part.
