@@ -17,69 +17,35 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from olatune.thd import thd_from_record  # noqa: E402
+from olatune.thd import im3_from_record, read_wrdata, thd_from_record  # noqa: E402
 
 F0 = 10e6          # tone of the THD run
 PERIODS = 20       # whole periods analysed (the last 2 us of a 2.2 us record)
 V_PEAK = 0.1       # peak differential input of the THD run
 F1, F2 = 9.5e6, 10.5e6   # two-tone run: 50 mV peak differential each
-FGCD = 0.5e6             # their common period is 2 us (the last 2 us of 2.5 us)
-
-
-def read_wrdata(path, nvec):
-    """Columns of an ngspice wrdata file: (t, y) pairs, one pair per vector."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(f"{path}: record missing (did the simulation run?)")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2 * nvec:
-        raise ValueError(f"{path}: expected {2 * nvec} columns of a record, got {data.shape}")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(nvec)]
-
-
-def uniform_window(t, y, t0, t1, n):
-    """The record on a uniform grid of n points over [t0, t1) (whole periods)."""
-    if t[0] > t0 or t[-1] < t1 * (1 - 1e-12):
-        raise ValueError(f"record covers {t[0]:.3g} to {t[-1]:.3g} s, not {t0:.3g} to {t1:.3g} s")
-    tu = t0 + np.arange(n) * (t1 - t0) / n
-    return np.interp(tu, t, y)
-
-
-def line(y, k):
-    """Peak amplitude of bin k of a windowless FFT of whole periods."""
-    return 2.0 * np.abs(np.fft.rfft(y)[k]) / y.size
 
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
-    _, (par,) = read_wrdata(os.path.join(d, "cell_thd_par.txt"), 1)
-    gd, i0 = float(par[0]), float(par[1])
+    _, par = read_wrdata(os.path.join(d, "cell_thd_par.txt"), 1)
+    gd, i0 = float(par[0, 0]), float(par[1, 0])
 
     # one tone: built unit, held unit, cell A's tail current
-    t, (op, on, hp, hn, itail) = read_wrdata(os.path.join(d, "cell_thd_tone.txt"), 5)
+    t, y = read_wrdata(os.path.join(d, "cell_thd_tone.txt"), 5)
+    op, on, hp, hn, itail = y.T
     built = thd_from_record(t, op - on, F0, PERIODS, 9)
     held = thd_from_record(t, hp - hn, F0, PERIODS, 9)
-    t1 = t[-1]
-    t0 = t1 - PERIODS / F0
-    n = 256 * PERIODS
-    it = uniform_window(t, itail, t0, t1, n)
-    i2f = line(it, 2 * PERIODS)
+    # the tail current's line at 2 fc is the first harmonic that the extractor lists
+    i2f = thd_from_record(t, itail, F0, PERIODS, 3)["harmonics"][0]
     m = 2.0 * i2f / V_PEAK ** 2
     m_full = gd ** 2 / (4.0 * i0)
 
-    # two tones: IM3 at 2 f1 - f2 and 2 f2 - f1 against the mean tone
-    t, (op, on, hp, hn, _) = read_wrdata(os.path.join(d, "cell_thd_2tone.txt"), 5)
-    t1 = t[-1]
-    t0 = t1 - 1.0 / FGCD
-    n2 = 8192
-    k1, k2 = round(F1 / FGCD), round(F2 / FGCD)
-
-    def im3(y):
-        yu = uniform_window(t, y, t0, t1, n2)
-        tone = 0.5 * (line(yu, k1) + line(yu, k2))
-        prod = max(line(yu, 2 * k1 - k2), line(yu, 2 * k2 - k1))
-        return 20 * np.log10(prod / tone)
-
-    im3_b, im3_h = im3(op - on), im3(hp - hn)
+    # two tones: IM3 at 2 f1 - f2 and 2 f2 - f1 against the mean tone, over one common
+    # period (2 us) at the record's end
+    t, y = read_wrdata(os.path.join(d, "cell_thd_2tone.txt"), 5)
+    op, on, hp, hn, _ = y.T
+    im3_b = im3_from_record(t, op - on, F1, F2)["im3_dbc"]
+    im3_h = im3_from_record(t, hp - hn, F1, F2)["im3_dbc"]
 
     out = {
         "improvement_db": held["thd_dbc"] - built["thd_dbc"],

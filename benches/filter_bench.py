@@ -210,6 +210,12 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def searched_code():
+    """The trim search, then the run's own temperature and supply for the held code."""
+    pick, _ = search()
+    return (pick_fields(pick)[0],) + run_temp_vdd()
+
+
 def pick_fields(pick):
     """Reads the fields of olatune.trim.pick_code's answer."""
     return pick["code"], pick["step_pct"], pick["range_margin_pct"]
@@ -218,10 +224,7 @@ def pick_fields(pick):
 def mode_trim():
     pick, fcs = search()
     code, step, margin = pick_fields(pick)
-    temp, vdd = run_temp_vdd()
-    run_ngspice("trimmed", deck("* Olatune trimmed response", temp, vdd, code,
-                                "set wr_singlescale\n" + ac_line("trimmed")))
-    fc, gdb, q = ac_figures(os.path.join(env("SIGNOFF_DIR"), "trimmed.txt"))
+    fc, gdb, q = trimmed_fc(code, *run_temp_vdd())
     for c, f in enumerate(fcs):
         emit(f"fc_code{c}_mhz", f)
     emit("code", code)
@@ -233,15 +236,14 @@ def mode_trim():
 
 
 def trimmed_fc(code, temp, vdd):
+    """fc (MHz), gain at fc (dB) and Q of the filter at the held code, at temp and vdd."""
     run_ngspice("trimmed", deck("* Olatune trimmed response", temp, vdd, code,
                                 "set wr_singlescale\n" + ac_line("trimmed")))
     return ac_figures(os.path.join(env("SIGNOFF_DIR"), "trimmed.txt"))
 
 
 def mode_thd():
-    pick, _ = search()
-    code = pick_fields(pick)[0]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     fc = trimmed_fc(code, temp, vdd)[0] * 1e6
     periods_settle, periods_rec, ppp = 15, 20, 100
     tper = 1.0 / fc
@@ -264,9 +266,7 @@ def mode_thd():
 
 
 def mode_psrr():
-    pick, _ = search()
-    code = pick_fields(pick)[0]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     fc = trimmed_fc(code, temp, vdd)[0] * 1e6
     ctl = "\n".join([
         f"ac lin 1 {fc:.6g} {fc:.6g}",
@@ -293,9 +293,7 @@ def _grab(text, name):
 
 
 def mode_noise():
-    pick, _ = search()
-    code = pick_fields(pick)[0]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     ctl = "\n".join([
         "noise v(outp,outn) vsp dec 40 1meg 100meg",
         "setplot noise2",
@@ -307,9 +305,7 @@ def mode_noise():
 
 
 def mode_power():
-    pick, _ = search()
-    code = pick_fields(pick)[0]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     # Each branch's current from copies fed by their own supply sources and biased from the
     # trimmed filter's own nets: one unit (inputs and outputs held at 1.1 V), one CMFB (its
     # node pair held at 1.1 V), and one bias with its DAC at the same code.
@@ -410,9 +406,7 @@ def cm_loop_lines(grp, inst, vcm_node, plot):
 
 
 def mode_cmfb():
-    pick, _ = search()
-    code = pick_fields(pick)[0]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     d = env("SIGNOFF_DIR")
     probed = os.path.join(d, "bpf_cmprobe.spice")
     with open(probed, "w") as f:

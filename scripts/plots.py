@@ -42,6 +42,10 @@ def response():
     f, h = a[:, 0], np.hypot(a[:, 1], a[:, 2])
     fig, ax = plt.subplots(figsize=(5.5, 3.5), dpi=100)
     ax.semilogx(f / 1e6, 20 * np.log10(h))
+    ticks = [3, 5, 7, 10, 15, 20, 30]
+    ax.set_xticks(ticks)
+    ax.set_xticklabels([str(t) for t in ticks])
+    ax.minorticks_off()
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("differential gain (dB)")
     ax.grid(True, which="both", alpha=0.3)

@@ -79,6 +79,14 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    copies of the vtail device with their gates on vtail (vtail bypassed to vdd in trim_dac),
    and the op-amp steals part of it with an NMOS whose gate, like the op-amp's output
    capacitor, is referenced to vss: 31.5 dB worst of 30, 7 samples under 35 dB (`psrr`, tt).
+   A third look, on the worst sample (17) and on one unit without mismatch (scratch copies,
+   10 MHz): the unit's outputs carry 1.27 uA/V of common-mode supply current and its tail
+   1.4 uA/V, which the cells' current mismatch (the sense diode against vtail) turns
+   differential. The sense resistor's body on vdd instead of vss took the worst sample from
+   31.5 to 32.6 dB; a PMOS cascode on each mirror output (gate from a W=0.42 L=2 diode at
+   1 uA) cut the unit's supply current to 0.84 uA/V and halved its output conductance, but
+   lowered g_d 6% and added 0.4 deg of lag. Neither is adopted in this cut: the row stays
+   pending (31.5 dB), and the next cut looks at the cells' current matching and the mirror.
 8. **Latched operating point of the steal.** With the steal NMOS alone, the operating point
    found Y at 0.1 V, the follower conducting backwards into the steal and the op-amp at the
    rail, with I_SS 10.6 uA instead of 7 uA (cell_thd, tt). Fix: five vbias units in series with

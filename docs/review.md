@@ -18,7 +18,7 @@ finding's test does not pass yet; those items stand in `signoff/pending` or belo
 | F7 next stage and CI | every filter bench (`benches/filter_bench.py`): the replica is biased from bpf's vcmo, vtail, vbias; `make signoff` prints the run's time | see the CI log | closed |
 | F8 tail stack headroom at slow | `headroom`, slow_cold (CM 1.05 V, top-code reference); `trim` slow_cold | V_F 0.119 V; least V_DS - V_dsat 8.5 mV (the follower's shunt); iss_ratio 1.033; fc rises at every code at slow_cold | open: iss_ratio misses 2% at slow_cold |
 | F9 250 mV at slow_cold | planned: one transistor THD run at 250 mV at slow_cold beside the model's figure | `cell_thd` slow_cold (first cut of gm_cell, before the PSRR change): improvement 6.44 dB, m_ratio 0.73 at 100 mV: the diode side of the pair reaches triode at -40 C, 1.71 V | open: the model is not built (pending `model`) |
-| Issue 4, case 1: C_F alone does not linearise in-band IM3 | `tail_loop` (\|R + Z_F\| from 100 kHz to 20 MHz), `cell_thd` tt (two tones, 9.5 and 10.5 MHz) | foot held by a flipped voltage follower, no C_F: \|R + Z_F\| at most 2.82 kOhm from 1 to 20 MHz at the three corners; IM3 improvement 11.16 dB against HD3's 11.07 dB (tt) | fixed in the cell; kept as two goals of `signoff/olatune.toml`; the model's IM3 check waits for the model (pending `model`) |
+| Issue 4, case 1: C_F alone does not linearise in-band IM3 | `tail_loop` (\|R + Z_F\| from 100 kHz to 20 MHz), `cell_thd` tt (two tones, 9.5 and 10.5 MHz) | foot held by a flipped voltage follower, no C_F: \|R + Z_F\| at most 2.82 kOhm from 1 to 20 MHz at the three corners; IM3 improvement 11.16 dB against HD3's 11.07 dB (tt) | fixed in the cell; kept as two rows of `signoff/olatune.toml` (foot_impedance, im3_linearised); the model's IM3 check waits for the model (pending `model`) |
 
 ## Second review of the plan (issue 4)
 
