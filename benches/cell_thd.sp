@@ -12,6 +12,8 @@ xref vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 iref vtail 0 3.5u
 ib vdd vbias 1u
 xbias vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the cascode gate level of the copies below, as a unit makes it
+xcasc vcasc vbias vdd 0 gm_casc
 * Inputs: 1.1 V CM; a 10 MHz tone (100 mV peak differential) and two more sources per side
 * for the two-tone run (9.5 and 10.5 MHz, off in the first run). AC: v_id = 1.
 vp10 p1 0 dc 1.1 ac 0.5 sin(1.1 0.05 10meg)
@@ -30,19 +32,19 @@ xdut inp inn outp outn vcm vtail vbias vddu 0 gm_cell
 * the tail current (quiescent I_SS and its 2 fc term)
 vo2p o2p 0 1.1
 vo2n o2n 0 1.1
-xpa inp inn o2p pa sa vdd 0 gm_pair
+xpa inp inn o2p pa sa vdd 0 vcasc gm_pair
 vma pa pat dc 0
 xta pat sa vcm vtail vbias vdd 0 gm_tail
-xpb inn inp o2n pb sb vdd 0 gm_pair
+xpb inn inp o2n pb sb vdd 0 vcasc gm_pair
 vmb pb pbt dc 0
 xtb pbt sb vcm vtail vbias vdd 0 gm_tail
 * The held reference: the same two pairs with ideal tail currents (set to the measured
 * quiescent I_SS after the operating point)
 vohp ohp 0 1.1
 vohn ohn 0 1.1
-xha inp inn ohp ha sha vdd 0 gm_pair
+xha inp inn ohp ha sha vdd 0 vcasc gm_pair
 iha ha 0 7u
-xhb inn inp ohn hb shb vdd 0 gm_pair
+xhb inn inp ohn hb shb vdd 0 vcasc gm_pair
 ihb hb 0 7u
 .control
 op

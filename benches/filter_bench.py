@@ -35,10 +35,10 @@ C_LOAD = "50f"          # per output side, beside the replica unit
 A_THD = 0.1             # V peak differential for the THD row
 F_TARGET = 10.0         # MHz: the specification's centre frequency
 # The search aims at the middle of the drift that remains at a held code (design review F6):
-# from 27 C, 1.8 V to -40/85 C and 1.71/1.89 V the trimmed fc moved -4.4..+0.1% (tt),
-# -3.2..+0.3% (slow_cold) and -6.2..+1.6% (fast_hot) (signoff sim signoff/olatune.toml trim,
-# the three corners, aim 10.0 MHz): middles -2.1, -1.5 and -2.3%, so the aim is 10 MHz / 0.98.
-F_AIM = 10.2            # MHz
+# from 27 C, 1.8 V to -40/85 C and 1.71/1.89 V the trimmed fc moved -4.6..0.0% (tt),
+# -4.7..-0.2% (slow_cold) and -6.3..+1.2% (fast_hot) (signoff sim signoff/olatune.toml trim,
+# the three corners, aim 10.2 MHz): middles -2.3, -2.4 and -2.6%, so the aim is 10 MHz / 0.975.
+F_AIM = 10.25           # MHz
 AC_START, AC_STOP, AC_PPD = 3e6, 30e6, 400   # AC sweep for fc, Q and gain (points a decade)
 NGSPICE_TIMEOUT = 1500  # s, one session; a time-out is a failure
 

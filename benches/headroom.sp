@@ -11,16 +11,18 @@ xref vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 iref vtail 0 6.0u
 ib vdd vbias 1u
 xbias vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the cascode gate level of the copies below, as a unit makes it
+xcasc vcasc vbias vdd 0 gm_casc
 vinp inp 0 1.05
 vinn inn 0 1.05
 rcp inp vcm 500k
 rcn inn vcm 500k
 voutp outp 0 1.05
 voutn outn 0 1.05
-xpa inp inn outp pa sa vdd 0 gm_pair
+xpa inp inn outp pa sa vdd 0 vcasc gm_pair
 vma pa pat dc 0
 xta pat sa vcm vtail vbias vdd 0 gm_tail
-xpb inn inp outn pb sb vdd 0 gm_pair
+xpb inn inp outn pb sb vdd 0 vcasc gm_pair
 vmb pb pbt dc 0
 xtb pbt sb vcm vtail vbias vdd 0 gm_tail
 .control

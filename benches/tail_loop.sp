@@ -9,6 +9,8 @@ xref vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 iref vtail 0 3.5u
 ib vdd vbias 1u
 xbias vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the cascode gate level of the copies below, as a unit makes it
+xcasc vcasc vbias vdd 0 gm_casc
 vinp inp 0 1.1
 vinn inn 0 1.1
 rcp inp vcm 500k
@@ -16,7 +18,7 @@ rcn inn vcm 500k
 voutp outp 0 1.1
 voutn outn 0 1.1
 * unit = two cells with inputs crossed; the probe breaks cell A's loop at sense
-xpa inp inn outp pa sax vdd 0 gm_pair
+xpa inp inn outp pa sax vdd 0 vcasc gm_pair
 vprobe sax say dc 0 ac 1
 iprobe 0 sax dc 0 ac 0
 * ammeter between cell A's pair and its tail, and an AC current into the tail's P, for the
@@ -24,7 +26,7 @@ iprobe 0 sax dc 0 ac 0
 vz pt pa dc 0
 iz 0 pt dc 0 ac 0
 xta pt say vcm vtail vbias vdd 0 gm_tail
-xpb inn inp outn pb sb vdd 0 gm_pair
+xpb inn inp outn pb sb vdd 0 vcasc gm_pair
 xtb pb sb vcm vtail vbias vdd 0 gm_tail
 .control
 op

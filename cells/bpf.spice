@@ -54,13 +54,17 @@ Xcmlp lpp lpn vcm_lp vcmref vbias vdd vss cmfb
 * MIM (to vcm, an AC ground for the differential signal), the units' drains and gates and the
 * next stage's replica: about 3 pF per node, which puts tt at mid-code (trim, tt: code 7,
 * 9.85 MHz; code 8, 10.25 MHz).
-* No series R_z (F2): each unit lags about 1.5 deg at 10 MHz (mirror pole near 370 MHz,
-* cell_thd, tt), which raises Q, while the nodes' conductance (CMFB sense, CMFB and unit
-* outputs, about 0.27 Gm3 in all) lowers it more; a lead from R_z made the gain at fc
-* -1.5 dB at tt against -0.3 dB without it (docs/design-notes.md, bpf).
+* R_z in series with each MIM (F2): the units' lag (about 1.9 deg at 10 MHz with the mirror
+* cascode, cell_thd, tt) now outweighs the nodes' loss, and the gain at fc rose to +1.4 dB at
+* fast_hot; a lead w R_z C of about 0.4 deg brings it back toward 0 dB. res_high_po W=10 L=1:
+* about 34 Ohm of head and 40 Ohm of body, 74 Ohm (docs/design-notes.md, bpf 2).
 .param cint_w = 35 cint_l = 35
-XCbp1 outp vss sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
-XCbp2 outn vss sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
-XClp1 lpp vss sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
-XClp2 lpn vss sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
+XCbp1 outp zbp1 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
+XCbp2 outn zbp2 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
+XClp1 lpp zlp1 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
+XClp2 lpn zlp2 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
+XRzbp1 zbp1 vss vss sky130_fd_pr__res_high_po W=10 L=1
+XRzbp2 zbp2 vss vss sky130_fd_pr__res_high_po W=10 L=1
+XRzlp1 zlp1 vss vss sky130_fd_pr__res_high_po W=10 L=1
+XRzlp2 zlp2 vss vss sky130_fd_pr__res_high_po W=10 L=1
 .ends bpf

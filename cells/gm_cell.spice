@@ -8,11 +8,14 @@
 .include cells/gm_pair.spice
 .include cells/gm_tail.spice
 .include cells/ota_miller.spice
+.include cells/gm_casc.spice
 .subckt gm_cell inp inn outp outn vcm vtail vbias vdd vss
 * cell A: inp on its diode side -> +g_d v_id into outp
-xpa inp inn outp pa sa vdd vss gm_pair
+xpa inp inn outp pa sa vdd vss vcasc gm_pair
 xta pa sa vcm vtail vbias vdd vss gm_tail
 * cell B: inputs crossed -> -g_d v_id into outn
-xpb inn inp outn pb sb vdd vss gm_pair
+xpb inn inp outn pb sb vdd vss vcasc gm_pair
 xtb pb sb vcm vtail vbias vdd vss gm_tail
+* the cascode gate level of both cells' mirror outputs
+xcasc vcasc vbias vdd vss gm_casc
 .ends gm_cell

@@ -70,7 +70,10 @@ xms q y vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16
 * lag at 10 MHz rose from 1.7 to 2.9 deg) and loads that node by under 4% of the diode's
 * gm; it also keeps the 10 MHz swing out of the op-amp. Its pole (about 2.5 MHz) is far
 * above the loop's unity gain.
-xrf sense sf vss sky130_fd_pr__res_high_po w=0.35 l=540
+* Its body (the poly's substrate side) is an n-well tied to vdd, so that the resistor's
+* parasitic capacitance loads sense toward vdd, as the mirror's own gates do, and supply
+* ripple does not pull sense away from vdd (PSRR, docs/design-notes.md, gm_cell 7).
+xrf sense sf vdd sky130_fd_pr__res_high_po w=0.35 l=540
 * Quiescent loop: sense up (the pair's current low) -> g down -> less stolen -> I_f up
 * -> V_gs(Mf) up -> I_SS up.
 xota sf vtail g vbias vdd vss ota_miller
