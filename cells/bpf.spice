@@ -52,8 +52,8 @@ Xcmlp lpp lpn vcm_lp vcmref vbias vdd vss cmfb
 * ---- integrating capacitors (F2) ----
 * C per node to ground: 35 x 35 um MIM (2 fF/um^2) = 2.45 pF, plus the CMFB's 0.39 pF sense
 * MIM (to vcm, an AC ground for the differential signal), the units' drains and gates and the
-* next stage's replica: about 3 pF per node, which puts tt at mid-code (trim, tt: code 7,
-* 9.85 MHz; code 8, 10.25 MHz).
+* next stage's replica: about 3 pF per node, which puts tt at mid-code (trim, tt: code 8,
+* 10.03 MHz; code 9, 10.44 MHz).
 * R_z in series with each MIM (F2): the units' lag (about 1.9 deg at 10 MHz with the mirror
 * cascode, cell_thd, tt) now outweighs the nodes' loss, and the gain at fc rose to +1.4 dB at
 * fast_hot; a lead w R_z C of about 0.4 deg brings it back toward 0 dB. res_high_po W=10 L=1:

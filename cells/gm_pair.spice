@@ -24,9 +24,10 @@ xm4 oc    sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * Output cascode (PSRR, node conductance): the mirror output's drain sat on the integrating
 * node, so supply ripple changed its V_SD and, through its output conductance, the cell's
 * output current (1.27 uA/V at 10 MHz, a CM current that the cells' mismatch turns
-* differential). The cascode holds xm4's drain about 0.3 V under vdd (V_sg of vcasc's diode
-* less its own) and halves the cell's output conductance (0.72 to 0.33 uS). Same device as
-* the mirror (W=4 L=0.5): its node adds a pole near 400 MHz (lag 1.55 to 1.9 deg a unit).
-* At 1.71 V with the node at 1.1 V + 125 mV it keeps 0.2 V of V_SD.
+* differential). The cascode holds xm4's drain about 0.49 V under vdd (vcasc's diode's V_sg
+* less its own) and about halves the cell's output conductance. W=8 L=0.5 (V_sg about 1.06 V
+* at 3.5 uA, lower than the mirror's so that the stack fits): its node adds a pole near
+* 400 MHz (the unit's lag went from 1.55 to about 1.9 deg, cell_thd, tt). It keeps 0.22 V
+* of V_SD at 1.71 V with the node at 1.02 V (tt): a 250 mV peak input takes 0.125 V of it.
 xm4c out  vcasc oc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends gm_pair

@@ -45,30 +45,30 @@ runs that show them, `docs/design-notes.md` each design failure met and its fix.
 
 ## Results
 
-Schematic, first cut. Each figure names its run: `signoff sim signoff/olatune.toml BENCH
---corner C` from the project's root (the whole `signoff run` makes the same runs). The
-trimmed benches search their own code at 27 C and 1.8 V (tt: code 8, slow_cold: 13,
-fast_hot: 2).
+Schematic, first cut. Each figure comes from the whole sign-off, `signoff run
+signoff/olatune.toml` (`make signoff`), at the corner of its column; a single bench at one
+corner is `signoff sim signoff/olatune.toml BENCH --corner C`. The trimmed benches search their
+own code at 27 C and 1.8 V (tt: code 9, slow_cold: 14, fast_hot: 2).
 
 | row | limit | tt | slow_cold | fast_hot | bench | state |
 |---|---|---|---|---|---|---|
-| fc after trim, code held over -40/85 C and 1.71/1.89 V | 9.4 to 10.6 MHz | 9.83 to 10.24 | 9.84 to 10.20 | 9.71 to 10.44 | trim | met |
-| gain at fc | -1.5 to +1.5 dB | -0.39 | -0.56 | -0.17 | trim | met |
-| THD at fc, 100 mV peak | <= -40 dBc | -71.2 | -68.0 | -70.6 | thd | met |
-| cell THD improvement (tail held vs built) | >= 6 dB, tt | 11.07 | | | cell_thd | met |
-| differential PSRR at fc, worst of 30 samples | >= 35 dB (45 stretch), tt | 31.5 | | | psrr | **not met** (pending) |
-| output noise 1 to 100 MHz | <= 500 uV rms | 332 | 275 | 390 | noise | met |
-| power, 1.8 V, 27 C | <= 1.6 mW, tt | 0.752 | | | power | met |
+| fc after trim, code held over -40/85 C and 1.71/1.89 V | 9.4 to 10.6 MHz | 9.99 to 10.41 | 9.90 to 10.36 | 9.46 to 10.22 | trim | met |
+| gain at fc | -1.5 to +1.5 dB | +0.25 | -0.20 | +0.80 | trim | met |
+| THD at fc, 100 mV peak | <= -40 dBc | -71.0 | -67.6 | -77.1 | thd | met |
+| cell THD improvement (tail held vs built) | >= 6 dB, tt | 10.88 | | | cell_thd | met |
+| differential PSRR at fc, worst of 30 samples | >= 35 dB (45 stretch), tt | 31.2 (2 of 30 under 35) | | | psrr | **not met** (pending) |
+| output noise 1 to 100 MHz | <= 500 uV rms | 342 | 277 | 409 | noise | met |
+| power, 1.8 V, 27 C | <= 1.6 mW, tt | 0.823 | | | power | met |
 | THD at 250 mV (model) | <= -40 dBc, stretch | | | | model | model not built |
-| model against transistors at 100 mV | <= 3 dB, tt | | | | model | model not built |
-| trim step at the chosen code | <= 3 % | 4.03 | 4.35 | 4.24 | trim | **not met** (pending: arithmetic, F6) |
-| range margin of codes 0 and 15 around 10 MHz | >= 0 % | 26.2 | 10.9 | 5.4 | trim | met |
+| model against transistors at 100 mV | <= 3 dB, tt | | | | model | model not built (pending) |
+| trim step at the chosen code | <= 3 % | 4.02 | 4.44 | 4.22 | trim | **not met** (pending: arithmetic, F6) |
+| range margin of codes 0 and 15 around 10 MHz | >= 0 % | 27.5 | 8.4 | 7.3 | trim | met |
 | tail loop phase margin | >= 45 deg | 83.6 | 84.5 | 83.9 | tail_loop | met |
 | tail loop unity gain | <= 1000 kHz | 35.7 | 37.6 | 28.9 | tail_loop | met |
-| CMFB sense loading over Gm3 | <= 0.1 | 0.041 | 0.034 | 0.048 | cmfb | met |
+| CMFB sense loading over Gm3 | <= 0.1 | 0.040 | 0.032 | 0.049 | cmfb | met |
 | bias start-up from a ramped supply, -40 and 85 C | started = 1 | 1, 1 | 1, 1 | 1, 1 | startup | met |
 | project row: \|R + Z_F\| from 1 to 20 MHz (issue 4, case 1) | <= 4.2 kOhm | 2.61 | 2.80 | 2.69 | tail_loop | met |
-| project row: unit IM3 improvement, tones 9.5 and 10.5 MHz | >= 6 dB, tt | 11.16 | | | cell_thd | met |
+| project row: unit IM3 improvement, tones 9.5 and 10.5 MHz | >= 6 dB, tt | 11.07 | | | cell_thd | met |
 
 ![Trimmed response at tt](docs/plots/response_tt.png)
 ![Untrimmed fc at every code](docs/plots/fc_codes.png)
@@ -95,7 +95,8 @@ time and the verdict):
 
 `.ci/run` installs what the project uses and runs `make test`. While designing, one bench at
 one corner: `signoff sim signoff/olatune.toml BENCH --corner tt`. `make plots` remakes the PNG
-plots in `docs/plots/` from the run folders of the trim and thd benches.
+plots in `docs/plots/` from the run folders of `signoff sim` of the trim (three corners) and
+thd (tt) benches.
 
 ## Layout of the repository
 

@@ -79,14 +79,20 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    copies of the vtail device with their gates on vtail (vtail bypassed to vdd in trim_dac),
    and the op-amp steals part of it with an NMOS whose gate, like the op-amp's output
    capacitor, is referenced to vss: 31.5 dB worst of 30, 7 samples under 35 dB (`psrr`, tt).
-   A third look, on the worst sample (17) and on one unit without mismatch (scratch copies,
-   10 MHz): the unit's outputs carry 1.27 uA/V of common-mode supply current and its tail
-   1.4 uA/V, which the cells' current mismatch (the sense diode against vtail) turns
-   differential. The sense resistor's body on vdd instead of vss took the worst sample from
-   31.5 to 32.6 dB; a PMOS cascode on each mirror output (gate from a W=0.42 L=2 diode at
-   1 uA) cut the unit's supply current to 0.84 uA/V and halved its output conductance, but
-   lowered g_d 6% and added 0.4 deg of lag. Neither is adopted in this cut: the row stays
-   pending (31.5 dB), and the next cut looks at the cells' current matching and the mirror.
+   Third attempt: a look on the worst sample (17) and on one unit without mismatch (scratch
+   copies, 10 MHz): the unit's outputs carried 1.27 uA/V of common-mode supply current and
+   its tail 1.4 uA/V, which the cells' current mismatch (the sense diode against vtail) turns
+   differential; giving the mirror devices of all units a clean supply (a scratch copy with
+   each device class on its own source) halved the filter's supply gain, so the mirror is the
+   largest part. Fix: a PMOS cascode on each mirror output (gate vcasc from gm_casc, a
+   W=0.42 diode at 1 uA bypassed to vdd by 0.2 pF) and the sense resistor's body on vdd:
+   on sample 17, 0.0253 to 0.0059 V/V of supply gain (31.5 to 44.1 dB). Over the 30 samples:
+   worst 31.2 dB (sample 1), 2 under 35 dB, best 51.2 dB (`psrr`, tt), against 31.5 dB worst,
+   7 under 35 dB before. The row stays pending with these three attempts.
+   With the first cascode bias (W=0.42 L=4 diode, cascode W=4) the mirror output had 0.18 to
+   0.3 V of V_SD; at codes 14 and 15 the cascode's V_sg grew with the current and three
+   samples' fc fell with the code (`psrr`, tt: fc(13) 11.95, fc(14) 10.99 MHz). Fix: the diode
+   L=8 (more V_sg) and the cascode W=8 (less), after which fc rises at every code in all 30.
 8. **Latched operating point of the steal.** With the steal NMOS alone, the operating point
    found Y at 0.1 V, the follower conducting backwards into the steal and the op-amp at the
    rail, with I_SS 10.6 uA instead of 7 uA (cell_thd, tt). Fix: five vbias units in series with
@@ -106,16 +112,21 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    (`trim`, tt, two copies of the project). Cause: the nodes' conductance (CMFB sense, CMFB and
    unit outputs, about 0.27 Gm3 over both nodes against the plan's 0.08) lowers Q by more than
    the units' 1.5 deg lag raises it; R_z's lead only adds to the loss. Fix for this cut: no R_z.
-   The lag is over the plan's 0.3 deg budget and the node conductance over its 8%; the gain row
-   holds at the three corners (-0.56 to -0.17 dB). Raising the units' output resistance and
-   then restoring a lead is the second cut's work.
+   The lag is over the plan's 0.3 deg budget and the node conductance over its 8%.
+   Later the mirror cascode (gm_cell 7) halved the units' output conductance and added lag:
+   the gain at fc rose to +0.67 (tt) and +1.40 dB (fast_hot). R_z came back at 74 Ohm
+   (res_high_po W=10 L=1, a lead of about 0.4 deg): +0.25 (tt), -0.20 (slow_cold),
+   +0.80 dB (fast_hot) (`trim`, three corners).
 3. **fc out of the row at fast_hot, -40 C, 1.71 V.** With the search aimed at 10 MHz, fast_hot
    chose code 1 (9.88 MHz at 27 C, 1.8 V), which fell to 9.27 MHz at -40 C, 1.71 V (`trim`,
    fast_hot). Cause: fc falls with the supply (tt, -40 C: the DAC's current -4.7% and the
    unit's g_d -3.1% from 1.89 to 1.71 V, `dac` and `cell_thd` with --at), so the drift at a held
    code is not centred on the search's point. Fix (F6): the search aims at the middle of that
    drift, 10.2 MHz (filter_bench.py): fc 9.71 to 10.44 MHz over all corners, temperatures and
-   supplies. The supply sensitivity itself stays for the corners issue.
+   supplies. After the mirror cascode the drift grew (-4.6..0.0% tt, -4.7..-0.2% slow_cold,
+   -6.3..+1.2% fast_hot) and the aim moved to 10.25 MHz: fc 9.46 to 10.41 MHz. The supply
+   sensitivity itself (fast_hot: 7.5% of drift at a held code, against 12% of window) stays for
+   the corners issue.
 
 ## Filter benches
 
