@@ -3,7 +3,7 @@
 * A positive unit pushes g_d (v_inp - v_inn) into outp and the opposite into outn,
 * g_d = 23.6 uS at tt (I_SS = 7 uA per cell, V_ov about 0.3 V).
 * Two single-ended cells (gm_pair + gm_tail each) with their inputs crossed: the
-* transconductor paper's Fig. 4. About 43 uA from vdd at tt, mid-code (limit 50 uA).
+* transconductor paper's Fig. 4. About 41 uA from vdd at tt, code 9 (power, tt; limit 50 uA).
 * Children are included root-relative; signoff inlines them.
 .include cells/gm_pair.spice
 .include cells/gm_tail.spice
