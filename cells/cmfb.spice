@@ -20,7 +20,9 @@
 .subckt cmfb p n vcm vcmref vbias vdd vss
 
 * ---- CM sense: 2 x 650 kOhm res_high_po (2000 sq at 325 Ohm/sq), each in 4 legs ----
-* 1/650k = 1.54 uS per node = 0.033 Gm3 at tt (0.038 at res low; budget 0.04, limit 0.1).
+* 1/650k = 1.54 uS per node = 0.033 of a 47 uS Gm3 at tt (0.038 at res low; budget 0.04,
+* limit 0.1). In the filter, against the unit's own Gm3 there: 0.040 (tt) to 0.049 (fast_hot),
+* cmfb bench.
 * w = 0.69 um: mismatch 2.06 %/sqrt(w l) = 0.07 % sigma per side (vcm error << 2 mV);
 * poly-to-substrate parasitic about 0.1 pF per side, spread along the legs.
 * Body terminal on vss (the substrate under the field oxide).

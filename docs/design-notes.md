@@ -93,6 +93,12 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    0.3 V of V_SD; at codes 14 and 15 the cascode's V_sg grew with the current and three
    samples' fc fell with the code (`psrr`, tt: fc(13) 11.95, fc(14) 10.99 MHz). Fix: the diode
    L=8 (more V_sg) and the cascode W=8 (less), after which fc rises at every code in all 30.
+   The headroom bench listed the first cut's 42 devices only and so missed the cascode, its
+   bias, the third source device and the steal: regenerated over the unit's 50 devices in
+   saturation (`headroom`), it finds gm_casc's sink in triode at slow_cold (-24 mV of margin,
+   vcasc 0.084 V; +37 mV at tt): the diode's 1.66 V of V_sg leaves it too little room at
+   1.71 V and -40 C. The mirror output (0.234 V) and the cascode (0.198 V) stay saturated, so
+   the cell works; re-centring the cascode level is left with F8 for the corners issue.
 8. **Latched operating point of the steal.** With the steal NMOS alone, the operating point
    found Y at 0.1 V, the follower conducting backwards into the steal and the op-amp at the
    rail, with I_SS 10.6 uA instead of 7 uA (cell_thd, tt). Fix: five vbias units in series with

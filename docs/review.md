@@ -17,7 +17,7 @@ finding's test does not pass yet; those items stand in `signoff/pending` or belo
 | F5 CM loop pole | `cmfb`, three corners: Middlebrook injection at the CMFB pair's gate in the whole filter | cm_pm_deg 82.8 (tt), 83.8 (slow_cold), 81.6 (fast_hot); BP CM unity gain 2.9 to 4.5 MHz | closed at the three corners; the 30 mismatch samples and the CM step response of the whole filter are not run yet |
 | F6 centre-frequency budget | `trim`, three corners, with -40/85 C and 1.71/1.89 V at the held code | fc at every code at 27 C rises at every step at the three corners; range_margin_pct 27.5 (tt), 8.4 (slow_cold), 7.3 (fast_hot); fc_trimmed 9.46 to 10.41 MHz over all 12 runs (search aimed at 10.25 MHz, the middle of the drift); step_pct 4.02 to 4.44 | fc and range closed; trim_step open (pending, the plan's arithmetic); the temperature correction holds g_d to -1.9 / -1.7% at -40 / 85 C (`dac`, tt) against the +-1.5% asked; fast_hot has 0.6% of margin at -40 C, 1.71 V (supply sensitivity) |
 | F7 next stage and CI | every filter bench (`benches/filter_bench.py`): the replica is biased from bpf's vcmo, vtail, vbias; `make signoff` prints the run's time | see the CI log | closed |
-| F8 tail stack headroom at slow | `headroom`, slow_cold (CM 1.05 V, top-code reference); `trim` slow_cold | V_F 0.119 V; least V_DS - V_dsat 8.5 mV (the follower's shunt); iss_ratio 1.033; fc rises at every code at slow_cold | open: iss_ratio misses 2% at slow_cold |
+| F8 tail stack headroom at slow | `headroom`, tt and slow_cold (CM 1.05 V, 6.0 uA per side, the least V_DS - V_dsat over the unit's 50 devices in saturation); `trim` slow_cold | slow_cold: V_F 0.119 V; least margin -24 mV, gm_casc's sink (xcs) in triode because vcasc sits at 0.084 V (tt: +37 mV, vcasc 0.167 V); the follower's shunt 8.4 mV; mirror output 0.234 V and its cascode 0.198 V; iss_ratio 1.033; fc rises at every code at slow_cold | open: iss_ratio misses 2%, and gm_casc's sink leaves saturation at slow_cold (the cascode stack itself stays saturated) |
 | F9 250 mV at slow_cold | planned: one transistor THD run at 250 mV at slow_cold beside the model's figure | `cell_thd` slow_cold at 100 mV: improvement 6.46 dB, m_ratio 0.750, IM3 improvement 6.37 dB (against 10.88 / 0.890 / 11.07 at tt): at -40 C, 1.71 V the diode side of the pair nears triode at the signal's peak | open: the model is not built (pending `model`) |
 | Issue 4, case 1: C_F alone does not linearise in-band IM3 | `tail_loop` (\|R + Z_F\| from 100 kHz to 20 MHz), `cell_thd` tt (two tones, 9.5 and 10.5 MHz) | foot held by a flipped voltage follower, no C_F: \|R + Z_F\| at most 2.80 kOhm from 1 to 20 MHz at the three corners; IM3 improvement 11.07 dB against HD3's 10.88 dB (tt) | fixed in the cell; kept as two rows of `signoff/olatune.toml` (foot_impedance, im3_linearised); the model's IM3 check waits for the model (pending `model`) |
 
