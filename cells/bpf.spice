@@ -1,7 +1,7 @@
 * bpf: Olatune, the trimmed 10 MHz, Q 4 fully differential gm-C bandpass (second order).
 *
 * C s v_lp = Gm1 v_bp ;  C s v_bp = Gm4 v_in - Gm3 v_bp - Gm2 v_lp
-* w0 = sqrt(Gm1 Gm2)/C, Q = sqrt(Gm1 Gm2)/Gm3, peak gain Gm4/Gm3 (docs/blocks.md,
+* w0 = sqrt(Gm1 Gm2)/C, Q = sqrt(Gm1 Gm2)/Gm3, peak gain Gm4/Gm3 (doc/blocks.md,
 * architecture.md). Gm1 = Gm2 = 4 units, Gm3 = Gm4 = 1 unit, every unit one gm_cell
 * (Gm_unit = 47 uS at tt), C = 3 pF per node to ground: w0 = 4 Gm_unit / C = 2 pi 10 MHz.
 * Signs are made by crossing output wires (a positive unit pushes g_d (v_inp - v_inn) into
@@ -57,7 +57,7 @@ Xcmlp lpp lpn vcm_lp vcmref vbias vdd vss cmfb
 * R_z in series with each MIM (F2): the units' lag (about 1.9 deg at 10 MHz with the mirror
 * cascode, cell_thd, tt) now outweighs the nodes' loss, and the gain at fc rose to +1.4 dB at
 * fast_hot; a lead w R_z C of about 0.4 deg brings it back toward 0 dB. res_high_po W=10 L=1:
-* about 34 Ohm of head and 40 Ohm of body, 74 Ohm (docs/design-notes.md, bpf 2).
+* about 34 Ohm of head and 40 Ohm of body, 74 Ohm (doc/design-notes.md, bpf 2).
 .param cint_w = 35 cint_l = 35
 XCbp1 outp zbp1 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}
 XCbp2 outn zbp2 sky130_fd_pr__cap_mim_m3_1 W={cint_w} L={cint_l}

@@ -1,5 +1,5 @@
 * cmfb: resistive-sense common-mode feedback for one integrating node pair (p, n).
-* Ports: p n vcm vcmref vbias vdd vss (docs/blocks.md).
+* Ports: p n vcm vcmref vbias vdd vss (doc/blocks.md).
 *   p, n    the integrating nodes (3 pF each to ground, 1.1 V common mode)
 *   vcm     sense midpoint, (v(p)+v(n))/2; exported for the units' gates only (review F1)
 *   vcmref  1.1 V reference, gate only

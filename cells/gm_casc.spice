@@ -12,7 +12,7 @@ xcb vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.
 * Its current: one vbias unit (nfet_01v8 W=1 L=2, 1 uA at tt).
 xcs vcasc vbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Bypass to vdd (MIM 10 x 10 um, 0.2 pF) keeps vcasc on vdd at 10 MHz: on the worst PSRR
-* sample the cascode alone gained 3 dB, with this bypass 11 dB (docs/design-notes.md,
+* sample the cascode alone gained 3 dB, with this bypass 11 dB (doc/design-notes.md,
 * gm_cell 7).
 xccb vcasc vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends gm_casc

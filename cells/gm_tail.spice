@@ -41,7 +41,7 @@ xmf2 y vcm q vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 * Its gate and source both ride on vdd (vtail is a PMOS-diode level, bypassed to vdd in
 * trim_dac), so supply ripple does not move I_f (PSRR: with the op-amp driving a PMOS source
 * here, vdd at 10 MHz moved I_f, Q and the tail current, and mismatch turned that into a
-* differential output: 16.5 dB worst of 30 at tt; see docs/design-notes.md, gm_tail).
+* differential output: 16.5 dB worst of 30 at tt; see doc/design-notes.md, gm_tail).
 xmb1 y vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 y vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb3 y vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,7 +53,7 @@ xmn y g z vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Steal limit: five vbias units (nfet_01v8 W=1 L=2, 1 uA each at tt) in series cap the
 * steal near 5 uA, under the source's 10.5 uA, so Y can never be pulled down and the FVF
 * cannot collapse (without it the operating point found Y at 0.1 V, Mf conducting backwards
-* and the op-amp railed: a latched state, docs/design-notes.md). Near 0.05 V across them in
+* and the op-amp railed: a latched state, doc/design-notes.md). Near 0.05 V across them in
 * normal operation (triode), so the op-amp keeps its handle.
 xml1 z vbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xml2 z vbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,7 +72,7 @@ xms q y vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16
 * above the loop's unity gain.
 * Its body (the poly's substrate side) is an n-well tied to vdd, so that the resistor's
 * parasitic capacitance loads sense toward vdd, as the mirror's own gates do, and supply
-* ripple does not pull sense away from vdd (PSRR, docs/design-notes.md, gm_cell 7).
+* ripple does not pull sense away from vdd (PSRR, doc/design-notes.md, gm_cell 7).
 xrf sense sf vdd sky130_fd_pr__res_high_po w=0.35 l=540
 * Quiescent loop: sense up (the pair's current low) -> g down -> less stolen -> I_f up
 * -> V_gs(Mf) up -> I_SS up.

@@ -9,7 +9,7 @@
 * two equal PMOS with sources at vdd turn inp and inn into currents, an NMOS mirror
 * subtracts them at a. The CM of the inputs cancels by matching; the stage is biased by
 * its inputs (I_ref/32 each), so its current follows the code. vbias is not used in this
-* cut (kept in the port list of docs/blocks.md).
+* cut (kept in the port list of doc/blocks.md).
 .subckt ota_miller inp inn out vbias vdd vss
 * First stage: pfet W=2 L=8 at about 0.11 uA each (I_ref/32): gm1 about 3 uS, small enough
 * for a 1.5 pF Cc; 16 um2 each for matching (an input offset of 1 mV moves I_SS by 1.3%).

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Makes the few committed plots of Olatune from the run folders of signoff sim.
 
-Generated files: docs/plots/response_tt.png, docs/plots/fc_codes.png, docs/plots/thd_tt.png.
+Generated files: doc/plots/response_tt.png, doc/plots/fc_codes.png, doc/plots/thd_tt.png.
 Each plot's title names the run that made it. Run first (from the project's root):
 
     signoff sim signoff/olatune.toml trim --corner tt       (and --corner slow_cold, fast_hot)

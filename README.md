@@ -40,8 +40,8 @@ Gm = 47 uS) makes every transconductor, and C is about 3 pF a node.
 | `cells/trim_dac.spice` | 4-bit ratio DAC of the tail reference, temperature-corrected |
 | `cells/bpf.spice` | the filter (10 units, 2 CMFBs, bias, DAC, integrating MIMs) |
 
-`docs/blocks.md` gives the interfaces, `docs/review.md` the design-review findings and the
-runs that show them, `docs/design-notes.md` each design failure met and its fix.
+`doc/blocks.md` gives the interfaces, `doc/review.md` the design-review findings and the
+runs that show them, `doc/design-notes.md` each design failure met and its fix.
 
 ## Results
 
@@ -70,8 +70,8 @@ own code at 27 C and 1.8 V (tt: code 9, slow_cold: 14, fast_hot: 2).
 | project row: \|R + Z_F\| from 1 to 20 MHz (issue 4, case 1) | <= 4.2 kOhm | 2.61 | 2.80 | 2.69 | tail_loop | met |
 | project row: unit IM3 improvement, tones 9.5 and 10.5 MHz | >= 6 dB, tt | 11.07 | | | cell_thd | met |
 
-![Trimmed response at tt](docs/plots/response_tt.png)
-![Untrimmed fc at every code](docs/plots/fc_codes.png)
+![Trimmed response at tt](doc/plots/response_tt.png)
+![Untrimmed fc at every code](doc/plots/fc_codes.png)
 
 ## Tools the project needs
 
@@ -95,7 +95,7 @@ time and the verdict):
 
 `.ci/run` installs what the project uses and runs `make test`. While designing, one bench at
 one corner: `signoff sim signoff/olatune.toml BENCH --corner tt`. `make plots` remakes the PNG
-plots in `docs/plots/` from the run folders of `signoff sim` of the trim (three corners) and
+plots in `doc/plots/` from the run folders of `signoff sim` of the trim (three corners) and
 thd (tt) benches.
 
 ## Layout of the repository

@@ -28,4 +28,4 @@ difference term of two in-band tones, so the tail current does not follow it and
 is hardly linearised while HD3 is. The cell holds its foot with a flipped voltage follower
 (gm_tail), which keeps |R + Z_F| under 4.2 kOhm from above the quiescent loop (tens of kHz) to
 20 MHz; the two-tone figure of `cell_thd` shows IM3 improved as much as HD3. The project's
-review table is this file (docs/review.md), as the developers' brief names it.
+review table is this file (doc/review.md), as the developers' brief names it.
