@@ -1,14 +1,7 @@
-"""Post of the cell_thd bench: THD, m/(2 m_q) and two-tone IM3 from the deck's records.
+"""cell_thd post: THD, m/(2 m_q) and two-tone IM3 from the deck's records in SIGNOFF_DIR.
 
-Run from the project's root after each run of benches/cell_thd.sp, with SIGNOFF_DIR set to
-the run folder (where the deck wrote cell_thd_par.txt, cell_thd_tone.txt and
-cell_thd_2tone.txt with ngspice `wrdata`). Prints `name = number` lines.
-
-THD comes from the project's extractor, olatune.thd.thd_from_record (an FFT over whole
-periods). m is read from the 2 fc line of cell A's tail current: for a tone of peak v,
-I_SS = I0 + m v^2 sin^2 = I0 + m v^2/2 - (m v^2/2) cos(2 w t), so m = 2 |I(2 fc)| / v^2;
-full cancellation of a square-law pair (the transconductor paper, eqs. 30 to 32) has
-m = 2 m_q = g_d^2 / (4 I0).
+m comes from the 2 fc line of cell a's tail current, m = 2 |I(2 fc)| / v^2; full cancellation
+of a square-law pair has m = 2 m_q = g_d^2 / (4 I0).
 """
 import os
 import sys

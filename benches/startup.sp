@@ -5,23 +5,23 @@
 *                 (or its final value at a 1.71 V corner) and stays within 90..110%
 *   t_start_us    worst time from vdd = 1.71 V (end of ramp at 1.71 V) to I_B >= 90% (last
 *                 crossing), 0 if before
-*   dac_started   the same test on trim_dac's vtail current (its lvt core starts from iref)
+*   dac_started   the same test on trim_dac's I_p (a unit's copy of vtn); its lvt core has its own start-up
 *   i_leg_na      start-up leg current when running (MSU + MSK + MPD drains, operating point), nA
 *   leg_pct       i_leg as a share of I_B, %
 .include cells/bias_cgm.spice
 .param tr=1u v0={vdd}
 * v0 = vdd for the operating point (running current); v0 = 0 for the ramps
 Vdd vdd 0 pwl(0 {v0} {tr} {vdd})
-X1 vbias iref vcmref vdd 0 bias_cgm
+X1 vbias iref vdd 0 bias_cgm
 * replica of the vbias convention device (nfet_01v8 W=1 L=2) through an ammeter
 Vm vdd dm 0
 XMR dm vbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* iref load: trim_dac itself (its lvt core starts from iref), code 8 (d3 = vdd)
+* iref load: trim_dac itself, code 8 (d3 = vdd)
 .include cells/trim_dac.spice
-X2 vdd 0 0 0 iref vtail vdd 0 trim_dac
-* vtail current: a pfet W=4 L=0.5 copy of the vtail diode into an ammeter
-XMPC nc vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vmc nc 0 0
+X2 vdd 0 0 0 iref vtn vdd 0 trim_dac
+* I_p: a unit's nfet W=2 L=4 copy of vtn through an ammeter
+Vmc vdd nc 0
+XMNC nc vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .control
 set noaskquit
 save i(Vm) i(Vmc) v(vdd) @m.x1.xmsu.msky130_fd_pr__nfet_01v8[id] @m.x1.xmsk.msky130_fd_pr__nfet_01v8[id] @m.x1.xmpd.msky130_fd_pr__nfet_01v8[id]

@@ -1,71 +1,44 @@
-* cmfb: resistive-sense common-mode feedback for one integrating node pair (p, n).
-* Ports: p n vcm vcmref vbias vdd vss (doc/blocks.md).
-*   p, n    the integrating nodes (3 pF each to ground, 1.1 V common mode)
-*   vcm     sense midpoint, (v(p)+v(n))/2; exported for the units' gates only (review F1)
-*   vcmref  1.1 V reference, gate only
-*   vbias   shared NMOS bias: nfet_01v8 W=1 L=2 at 1 uA; one gate here (the tail)
-*
-* Loop: the pair M1 (vcm) / M2 (vcmref) splits a 4 uA tail. M2's current, mirrored x2 by
-* PMOS, sources into p and n; M1's current, turned round by MP3/MN3 and mirrored x2,
-* sinks from p and n. vcm above vcmref: less source, more sink, the nodes fall.
-* Both halves of the pair reach the output, so the CM transconductance per node is
-* Gcm = 2 gm(M1) (about 75 uS; CM unity gain Gcm/(2 pi 3 pF), 3 to 4.5 MHz over corners).
-* At balance 4 uA in and 4 uA out of each node; range +-8 uA of CM imbalance per node.
-* Non-dominant poles: the PMOS mirror node d2 and the turnaround d1/d3, all above 30 MHz.
-* Supply current at tt: tail 4 + turnaround 2 + outputs 2 x 4 = 14 uA (budget 15 uA).
-* Matched devices are separate instances or scaled W in fingers of the unit width (no m):
-* NMOS mirrors use the vbias unit (W=1 L=2 per finger at 1 uA), PMOS mirrors a 2/1 finger
-* at 1 uA. Junctions: ad = as = 0.29 W, pd = ps = 2 W + 0.58 nf.
-
 .subckt cmfb p n vcm vcmref vbias vdd vss
 
-* ---- CM sense: 2 x 650 kOhm res_high_po (2000 sq at 325 Ohm/sq), each in 4 legs ----
-* 1/650k = 1.54 uS per node = 0.033 of a 47 uS Gm3 at tt (0.038 at res low; budget 0.04,
-* limit 0.1). In the filter, against the unit's own Gm3 there: 0.040 (tt) to 0.049 (fast_hot),
-* cmfb bench.
-* w = 0.69 um: mismatch 2.06 %/sqrt(w l) = 0.07 % sigma per side (vcm error << 2 mV);
-* poly-to-substrate parasitic about 0.1 pF per side, spread along the legs.
-* Body terminal on vss (the substrate under the field oxide).
-XRp1 p   sp1 vss sky130_fd_pr__res_high_po w=0.69 l=345
-XRp2 sp1 sp2 vss sky130_fd_pr__res_high_po w=0.69 l=345
-XRp3 sp2 sp3 vss sky130_fd_pr__res_high_po w=0.69 l=345
-XRp4 sp3 vcm vss sky130_fd_pr__res_high_po w=0.69 l=345
-XRn1 n   sn1 vss sky130_fd_pr__res_high_po w=0.69 l=345
-XRn2 sn1 sn2 vss sky130_fd_pr__res_high_po w=0.69 l=345
-XRn3 sn2 sn3 vss sky130_fd_pr__res_high_po w=0.69 l=345
-XRn4 sn3 vcm vss sky130_fd_pr__res_high_po w=0.69 l=345
-
-* ---- MIM across each sense resistor (F5): 14 x 14 um = 0.39 pF ----
-* Above 0.6 MHz the sense is a capacitive divider, so the midpoint's parasitics (M1's
-* gate, the poly's) leave only a close pole-zero doublet (0.57/0.63 MHz), not a pole
-* at 1 to 5 MHz. c1 (met3 bottom plate) on the node, c0 (capm top plate) on vcm.
-* Each node sees 0.39 pF to vcm in its differential capacitance: count it in the node's C.
+* sense: 2 x 1.3 MOhm, 4 legs a side; narrow, so a quarter of the body capacitance
+* of 0.69 um at twice the r: less real load at 10 MHz (gain at fc)
+XRp1 p   sp1 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XRp2 sp1 sp2 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XRp3 sp2 sp3 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XRp4 sp3 vcm vss sky130_fd_pr__res_high_po w=0.35 l=350
+XRn1 n   sn1 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XRn2 sn1 sn2 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XRn3 sn2 sn3 vss sky130_fd_pr__res_high_po w=0.35 l=350
+XRn4 sn3 vcm vss sky130_fd_pr__res_high_po w=0.35 l=350
+* sense mim, 0.39 pF (F5): a capacitive divider above 0.6 MHz, no sense pole in the loop
 XCp vcm p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCn vcm n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* ---- Tail: 4 fingers of the vbias unit = 4 uA; Vds 0.35 V at slow_cold ----
+* fast path: pair at 2 uA a side, gm about 40 uS each
 XMt  tl vbias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-
-* ---- Pair: nfet_01v8 10/1 at 2 uA each, near weak inversion: the most gm per uA ----
-* gm about 40 uS each; its offset (a few mV) is only a CM offset.
-XM1  d1 vcm    tl vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2  d2 vcmref tl vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* ---- PMOS diodes, 2 fingers of 2/1 at 2 uA: Vsg 1.2 V at slow_cold leaves d2 at 0.5 V,
-* the pair 0.15 V above its tail. L = 1 keeps the mirror node's gate area small. ----
+XM1  d1 vcm tl vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* M2's gate is the slow path's output, not vcmref
+XM2  d2 vs  tl vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pmos diodes 2/1 fingers: V_sg 1.2 V at slow_cold leaves the pair 0.15 V
 XMP1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMP2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-
-* ---- Turnaround of M1's current: MP3 (1:1 of MP1) into the NMOS diode MN3 (2 units) ----
+* turnaround of M1's current
 XMP3 d3 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMN3 d3 d3 vss vss sky130_fd_pr__nfet_01v8 w=2 nf=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-
-* ---- Outputs: equal CM currents into p and n, each a x2 mirror (4 uA at balance) ----
-* Sources (x2 of MP2) and sinks (x2 of MN3); Vds >= 0.6 V on every output device.
-* Their conductance, about 0.45 uS per node, is 0.01 Gm3 (counted in the node's budget).
+* outputs: x2 mirrors, 4 uA in and 4 uA out of each node at balance
 XMSp p d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=4 l=1 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XMSn n d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=4 l=1 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XMKp p d3 vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XMKn n d3 vss vss sky130_fd_pr__nfet_01v8 w=4 nf=4 l=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+
+* slow path: an integrator of vcmref - vcm drives M2's gate; 44 dB more dc gain, 0.3 uA
+XMt2 ts vbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa  da vcmref ts vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb  vs vcm    ts vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPa da da vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPb vs da vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* integrating mim to vss, 2 pF: 0.2 MHz unity, a doublet far below the 3.5 MHz crossover
+* (to vcmref it made a positive loop through the reference)
+XCs vs vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .ends cmfb

@@ -15,13 +15,13 @@ The conventions every block of `cells/` keeps, so that blocks designed apart fit
 | net | made by | meaning | load allowed |
 |---|---|---|---|
 | `vbias` | bias_cgm | NMOS bias: an `nfet_01v8` W = 1 um, L = 2 um, source at vss, gate at `vbias`, carries I_B = 1 uA at tt, 27 C (constant-gm: I_B scales as 1/R^2, so gm scales as 1/R). Mirror it with L = 2 um and W scaled. | gates only |
-| `vtail` | trim_dac | PMOS tail reference: a `pfet_01v8` W = 4 um, L = 0.5 um, source at vdd, gate at `vtail`, carries the per-side quiescent current of one gm_pair, I_SS/2 (3.5 uA at tt for a mid code). Its value follows the trim code. | gates only |
-| `vcmref` | bias_cgm | 1.1 V at 1.8 V (ratiometric to vdd is allowed: 0.611 vdd), filtered | gates only |
+| `vtn` | trim_dac | tail reference: an `nfet_01v8` W = 2 um, L = 4 um diode, source at vss, gate at `vtn`, carries I_p, the quiescent current of one device of a unit's pair (`nfet_01v8_lvt` W = 0.42 um, L = 1 um) at the trimmed g_d, about 3.4 uA at tt for a mid code. Its value follows the trim code. Each unit copies it into its own reference (gm_ref). | gates only |
+| `vcmref` | cm_ref | 1.1 V, held over supply, temperature and process, filtered | gates only |
 | `vcm` (of a unit) | the CM sense that feeds the unit's inputs | the common mode of the unit's input pair | gates only (F1) |
 | `iref` | bias_cgm to trim_dac | the reference current that the DAC scales; the two blocks agree on it in their files | - |
 
 ## The unit, gm_cell
-Ports `inp inn outp outn vcm vtail vbias vdd vss`. A positive unit: current
+Ports `inp inn outp outn vcm vtn vbias vdd vss`. A positive unit: current
 g_d (v_inp - v_inn) flows into `outp` and the opposite into `outn`; g_d = 23.6 uS at tt
 (Gm_unit = 2 g_d = 47 uS, fully differential). Outputs are high impedance; their common mode is
 held by the CMFB of the node they drive. Budget: at most 50 uA a unit (two tails, 25 uA each).
@@ -29,3 +29,20 @@ held by the CMFB of the node they drive. Budget: at most 50 uA a unit (two tails
 ## The code
 `d3 d2 d1 d0` are static CMOS levels (vss or vdd), binary, d3 the MSB. The centre frequency
 rises at every step of the code, at every corner.
+
+## cmfb
+Ports `p n vcm vcmref vbias vdd vss`. A resistive sense (2 x 650 kOhm, a 0.39 pF MIM across
+each half) feeds a 4 uA pair whose two halves drive equal CM currents into both nodes (the fast
+path: CM unity gain 3 to 4.2 MHz, 81 to 84 deg of margin in the block bench). A slow 0.3 uA
+integrator of vcmref - vcm drives the pair's other gate and adds 44 dB of DC gain, so a 4 uA CM
+imbalance leaves the node within a few mV of vcmref; its 2 pF MIM to vss keeps its doublet near
+0.2 MHz, far below the crossover. The sense loads a node by 0.027 to 0.040 of Gm3. 14 uA.
+
+## cm_ref
+Ports `vcmref vbias vdd vss`. A weak-inversion nfet PTAT core (M2 = 8 x M1, R0 two resistor
+units, an lvt cascode on vbias) and a long PMOS mirror give 2 I_P into R2 (7 units) over a pfet
+diode, in parallel with Rd (26 units): x = 0.79 V_sg + 0.21 (2 I_P Rd). R2 sets the temperature
+slope and Rd the level. A 140 kHz RC filter feeds gates only. A start-up pfet feeds the core
+until a mirror copy pulls its gate high. 2.7 to 5.2 uA; 1.1 V within -20.4 / +20.1 mV over the
+five corners, -40/85 C and 1.71/1.89 V, the rest being the resistor corner acting through the
+diode's current.

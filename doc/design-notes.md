@@ -18,10 +18,35 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    leaving 0.15 V at slow_cold.
 4. **No Tian break point at the ports.** At p or n the sense input and the CM output share one
    node, so a probe there sees no loop; the midpoint and the pair's gate are one net. Fix in the
-   block bench: the loop gain is read from the reference input (T = H/(1-H), H = vcm/vcmref),
-   checked against an injection between midpoint and gate in a scratch copy (UGF within 2%, PM
-   within 1.5 deg). In the whole filter (`cmfb` bench) a bench-local copy moves the pair's gates
-   on `vcm` to a probe node and uses Middlebrook's double injection there.
+   block bench: the loop gain is read from the closed-loop node impedance (1 + T = 1/(y z)),
+   checked against a gate injection in a scratch copy (tt: 82.7 against 87.9 deg, the bench's
+   reading 5 to 6 deg low). In the whole filter (`cmfb` bench) a bench-local copy moves the
+   pair's gates on `vcm` to a probe node and uses Middlebrook's double injection there.
+5. **Node CM out of its window at the slow and cold ends (F15).** vcmref was 0.611 vdd and the
+   CMFB's DC gain 24 to 37 dB: the BP node sat at 1.00 V at slow_cold and 0.997 V at ss, 85 C,
+   1.71 V. Fix: a slow integrator of vcmref - vcm (0.3 uA pair, 2 pF MIM to vss) drives the
+   fast pair's other gate: 44 dB more DC gain, so 4 uA of CM imbalance leaves the node CM within
+   3.2 mV of vcmref (`cmfb_block`, five corners, -40/85 C, 1.71/1.89 V); and vcmref from its
+   own reference, cm_ref. With the integrating MIM to vcmref instead of vss the loop closed a
+   positive path through the reference.
+6. **Block bench at the wrong operating point.** With the nodes and vcm held by sources, the slow
+   path integrated its own offset and the block sat 7.9 uA off balance, so out_ratio read
+   another point. Fix: n and vcm held at AC only (1 F), the loop closed at DC.
+7. **Probe copies coupled through a shared vbias.** A scratch loop probe read about 188 deg of
+   margin: the 1 A AC drive of one copy reached the others through their common vbias node.
+   Fix: one vbias copy per block in the bench.
+
+## cm_ref
+
+1. **vcmref follows the resistor corner.** All its currents scale as 1/R and the pfet diode's
+   V_sg rises 46 to 57 mV per e-fold of current, so vcmref moved +17 mV at res low and -17 mV at
+   res high. A 4x wider diode left the split unchanged. Fix: a larger core (M1, M2 W=40 L=4:
+   less current dependence of its V_gs difference) and Rd re-centred (26 units): -20.4 to
+   +20.1 mV over five corners, -40/85 C and 1.71/1.89 V (`cm_ref`, scratch runs on the
+   cmfb_block headers); the resistor corner sets what is left.
+2. **Supply sensitivity 22 mV/V.** P1 and P3 see a drain that follows vdd while the diode P2 does
+   not. A cascode on them cut it to 6 mV/V but did not narrow the whole spread, which the
+   resistor corners set, so it was not kept; the node_cm row has the room (4 mV over 0.18 V).
 
 ## bias_cgm
 
@@ -98,7 +123,7 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    saturation (`headroom`), it finds gm_casc's sink in triode at slow_cold (-24 mV of margin,
    vcasc 0.084 V; +37 mV at tt): the diode's 1.66 V of V_sg leaves it too little room at
    1.71 V and -40 C. The mirror output (0.234 V) and the cascode (0.198 V) stay saturated, so
-   the cell works; re-centring the cascode level is left with F8 for the corners issue.
+   the cell works; re-centring the cascode level was left open with F8 (see gm_cell 10).
 8. **Latched operating point of the steal.** With the steal NMOS alone, the operating point
    found Y at 0.1 V, the follower conducting backwards into the steal and the op-amp at the
    rail, with I_SS 10.6 uA instead of 7 uA (cell_thd, tt). Fix: five vbias units in series with
@@ -131,8 +156,8 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    drift, 10.2 MHz (filter_bench.py): fc 9.71 to 10.44 MHz over all corners, temperatures and
    supplies. After the mirror cascode the drift grew (-4.6..0.0% tt, -4.7..-0.2% slow_cold,
    -6.3..+1.2% fast_hot) and the aim moved to 10.25 MHz: fc 9.46 to 10.41 MHz. The supply
-   sensitivity itself (fast_hot: 7.5% of drift at a held code, against 12% of window) stays for
-   the corners issue.
+   sensitivity itself (fast_hot: 7.5% of drift at a held code, against 12% of window) was left
+   open (F12; see trim_dac 4).
 
 ## Filter benches
 
