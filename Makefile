@@ -1,5 +1,3 @@
-# Olatune: make targets. `make filter` runs the main job (the filter at typical: trim search,
-# response, THD); `make test` is the project's test command (pytest, then the whole sign-off).
 SIGNOFF ?= signoff
 CONFIG  := signoff/olatune.toml
 PYTHON  ?= python3

@@ -1,8 +1,4 @@
-"""cell_thd post: THD, m/(2 m_q) and two-tone IM3 from the deck's records in SIGNOFF_DIR.
-
-m comes from the 2 fc line of cell a's tail current, m = 2 |I(2 fc)| / v^2; full cancellation
-of a square-law pair has m = 2 m_q = g_d^2 / (4 I0).
-"""
+"""cell_thd post: THD, m/(2 m_q) and two-tone IM3 from the deck's records."""
 import os
 import sys
 

@@ -1,4 +1,4 @@
-* cm_ref: vcmref at the run's corner, its supply sensitivity, noise, current and start-up
+* cm_ref
 .include cells/cm_ref.spice
 .param tr=1u v0={vdd} i0=1u
 * v0 = vdd and i0 = 1 uA for the operating point; both from 0 for the ramps

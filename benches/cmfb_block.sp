@@ -1,4 +1,4 @@
-* cmfb_block: one cmfb on two 3 pF nodes, 1 uS to 1.1 V a node for the units' outputs
+* cmfb_block
 .include cells/cmfb.spice
 
 * vbias reference device, 1 uA; one ideal copy a block

@@ -1,15 +1,4 @@
-* dac: trim_dac fed by bias_cgm. Figures (op points):
-*   i_codeK_ua      I_p at code K (copy of vtn into an nfet W=2 L=4), run's temperature
-*   gd_codeK_us     gm of the lvt stand-in fed that current
-*   fc_ratio_span   gd(15)/gd(0) (fc goes as g_d at fixed C)
-*   worst_step_pct, least_step_pct   largest / smallest code step of gd, %
-*   monotonic       1 if gd rises at every step, at the run's temperature and at 27 C
-*   gd_code8_27_us  gd at code 8, 27 C, 1.8 V (compare corners of equal passives)
-*   drift_m40_pct, drift_85_pct      gd at code 8 at -40 C and 85 C against 27 C, run's supply
-*   drift_m40_c0_pct .. drift_85_c15_pct   the same at codes 0 and 15
-*   supply_m_pct, supply_p_pct       gd at code 8 at 1.71 and 1.89 V against 1.8 V, run's temperature
-*   supply_pct      the larger of the two, in magnitude
-*   i_total_ua      supply current of bias_cgm + trim_dac at code 8 (stand-in excluded)
+* dac
 .include cells/bias_cgm.spice
 .include cells/trim_dac.spice
 .param b3=0 b2=0 b1=0 b0=0
@@ -105,7 +94,7 @@ else
 end
 end
 echo "monotonic = $mono"
-* --- held code: temperature at codes 8 (the judged figure), 0 and 15 ---
+* held code: temperature at codes 8, 0, 15
 foreach c 8 0 15
   if $c = 8
     set cv = ( $vrun 0 0 0 )
@@ -142,7 +131,7 @@ foreach c 8 0 15
     end
   end
 end
-* --- code 8: supply ---
+* code 8: supply
 alter V3 dc = $vrun
 alter V2 dc = 0
 alter V1 dc = 0

@@ -87,7 +87,9 @@ def deck(title, temp, vdd, code, control, acp=0.5, acn=0.5, acdd=0.0, sinp="", s
         f".include {env('SIGNOFF_NETLIST')}",
         f".include {bpf[0] if bpf else os.path.join(ROOT, 'cells', 'bpf.spice')}",
         fix, extra,
-        ".control", "set num_threads=1", control, ".endc", ".end", ""])
+        # the transient op runs long enough for the 50 kHz tail loops to settle (the
+        # default 10 us left every loop railed at ff, -40 C, 1.71 V)
+        ".control", "set num_threads=1", "optran 1 1 1 1u 500u 0", control, ".endc", ".end", ""])
 
 
 def run_ngspice(name, text):

@@ -1,13 +1,4 @@
-* startup: bias_cgm from a supply ramped from 0 V (1 us, 10 us, 100 us and 1 ms ramps), at the run's
-* temperature (signoff sets .temp; the deck sets none). Figures:
-*   i_run_ua      running I_B (operating point) in the vbias reference replica
-*   started       1 if, for every ramp, I_B is >= 90% of i_run 20 us after vdd reaches 1.71 V
-*                 (or its final value at a 1.71 V corner) and stays within 90..110%
-*   t_start_us    worst time from vdd = 1.71 V (end of ramp at 1.71 V) to I_B >= 90% (last
-*                 crossing), 0 if before
-*   dac_started   the same test on trim_dac's I_p (a unit's copy of vtn); its lvt core has its own start-up
-*   i_leg_na      start-up leg current when running (MSU + MSK + MPD drains, operating point), nA
-*   leg_pct       i_leg as a share of I_B, %
+* startup
 .include cells/bias_cgm.spice
 .param tr=1u v0={vdd}
 * v0 = vdd for the operating point (running current); v0 = 0 for the ramps
@@ -23,6 +14,8 @@ X2 vdd 0 0 0 iref vtn vdd 0 trim_dac
 Vmc vdd nc 0
 XMNC nc vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .control
+* long transient op, as in the filter benches
+optran 1 1 1 1u 500u 0
 set noaskquit
 save i(Vm) i(Vmc) v(vdd) @m.x1.xmsu.msky130_fd_pr__nfet_01v8[id] @m.x1.xmsk.msky130_fd_pr__nfet_01v8[id] @m.x1.xmpd.msky130_fd_pr__nfet_01v8[id]
 op
@@ -43,7 +36,7 @@ set dstarted = 1
 set hi = "$&hi0"
 set started = 1
 set tworst = 0
-* --- ramps: 1 us to 1 ms, all nodes and caps from 0 V (uic) ---
+* ramps 1 us to 1 ms, from 0 V (uic)
 foreach trv 1e-6 1e-5 1e-4 1e-3
   alterparam tr=$trv
   alterparam v0=0

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Makes the few committed plots of Olatune from the run folders of signoff sim.
-
-Generated files: doc/plots/response_tt.png, doc/plots/fc_codes.png, doc/plots/thd_tt.png.
-Each plot's title names the run that made it. Run first (from the project's root):
-
-    signoff sim signoff/olatune.toml trim --corner tt,slow_cold,fast_hot,slow_lowrc,fast_highrc
-    signoff sim signoff/olatune.toml thd --corner tt
-
-then `make plots`. A missing run folder is an error, not a blank plot.
-"""
+"""Plots of Olatune from the run folders of signoff sim (README, Use)."""
 import os
 import sys
 
@@ -77,7 +68,7 @@ def fc_codes():
 
 def thd():
     d = run_dir("thd", "tt")
-    a = load(os.path.join(d, "thd_out.txt"))
+    a = load(os.path.join(d, "thd_out0.txt"))  # the 100 mV record
     t, y = a[:, 0], a[:, 1]
     n = len(t) // 3
     fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=100)

@@ -1,0 +1,143 @@
+Design review findings
+======================
+
+Each finding of the design review (F1 to F9, and F10 to F15 of its second round on the
+schematic) and the two-tone case IM3, with the run that covers it and its figure. Unless
+another command is named, a figure comes from the whole sign-off, ``signoff run
+signoff/olatune.toml`` (``make signoff``), on the schematic, at the corners named; a single
+bench is ``signoff sim signoff/olatune.toml BENCH --corner C``. "Open" means the test does not
+pass yet, or was not run; each open row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 7 22 17 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - Figure and state
+   * - F1 R1 on the CMFB sense midpoint
+     - twelve R1 on a 500 kOhm midpoint collapse the CM sense and draw mW
+     - serious
+     - ``vcm`` is gate-only in every block; R1 in the follower branch of gm_tail
+     - ``cm_reject`` (tt); ``cmfb`` five corners, -40/85 C, 1.71/1.89 V (row node_cm)
+     - dI_SS for a 20 mV CM step, R1 working / inert: 0.011 / 0.80 uA at 1 us, 0.0069 /
+       0.0070 uA settled (``cm_reject``, tt); node CM within 0.17 to 22.4 mV of 1.1 V; vcm
+       against the true CM 0.0 mV. Open: the supply ramp from 0 V of the whole filter not run
+   * - F2 mirror pole raises Q
+     - about 4 deg of lag a unit at 10 MHz: +7 dB at fc, or oscillation
+     - serious
+     - a gate-oxide capacitor in accumulation on the mirror node puts a zero on the mirror
+       pole (gm_pair xcx); short output cascodes; R_z removed
+     - ``cell_thd`` five corners (phase_deg); ``trim`` five corners (gain_db, q)
+     - lag 0.31 deg at tt, 0.23 to 0.40 deg over the five corners (``signoff sim ...
+       cell_thd --corner`` five corners); gain at fc -1.23 to -0.43 dB, Q 3.48 to 3.79 over
+       -40/85 C and 1.71/1.89 V. Closed on the schematic
+   * - F3 tail DC point over the power row
+     - R from P to ground costs over 3 mW
+     - serious
+     - R ends on a foot held by a flipped voltage follower; 25 uA a tail budget
+     - ``power`` (tt); ``cell_thd`` five corners (iq_unit_ua)
+     - 1.011 mW (limit 1.6, budget 1.2): 43.1 uA a unit, 8.1 uA a CMFB, 101 uA bias, DAC and
+       cm_ref. A unit draws 64.2 uA at fast_highrc (``cell_thd``), over the plan's 50 uA a
+       unit; the power row is judged at tt only
+   * - F4 too little cancellation
+     - m/2m_q of 0.67, about 7 dB against a 10 dB budget
+     - serious
+     - \|R + Z_F\| at 2 fc under 0.1/g_d (4.2 kOhm); R swept (design notes, gm_cell 6)
+     - ``cell_thd`` (tt); ``tail_loop`` five corners (row foot_impedance)
+     - improvement_db 10.68, m_ratio 0.834 (tt); \|R + Z_F\| 2.12 to 3.07 kOhm. Closed at tt;
+       at slow_cold the unit's improvement is 3.97 dB (``cell_thd``, the row asks tt)
+   * - F5 CM loop pole of the resistive sense
+     - 10 to 20 deg of margin in the CM loop
+     - serious
+     - 0.39 pF across each sense resistor; slow integrating path beside the fast pair
+     - ``cmfb`` five corners and over T and V; ``psrr`` 30 samples (cm_pm_deg)
+     - cm_loop_pm 78.8 to 84.1 deg; 80.8 to 81.9 deg over 30 samples (tt). Open: the CM gain
+       at 10 MHz and a CM step response of the whole filter are not printed
+   * - F6 the fc budget cannot close
+     - x1.67 of passive spread, 5.8 % steps, +6.6 % at fast_hot held at -40 C
+     - serious
+     - trim core of the pair's device with the code as its resistor; search aimed at 10.25 MHz,
+       the middle of the drift; trim_step pending with three attempts
+     - ``trim`` five corners, code held over -40/85 C and 1.71/1.89 V
+     - fc rises at every code at all five corners; fc_trimmed 9.52 to 10.49 MHz; trim_range
+       5.48 to 28.6 %; trim_step 4.47 to 5.02 % (open, out of reach:
+       doc/attempts/trim_step-1.md to -3.md)
+   * - F7 next stage and CI
+     - the replica needed vcm, vtail and vbias that bpf did not export; CI near 30 min
+     - minor
+     - bpf exports vcmo, vcmref, vtn and vbias; one ngspice session per trim search
+     - every filter bench biases its replica from bpf's ports; ``make signoff`` prints its time
+     - the whole sign-off took 1107 s (``signoff run``, this schematic). Closed
+   * - F8 the tail stack at slow corners
+     - gm_casc's sink in triode at slow_cold (-24 mV)
+     - serious
+     - gm_casc's diode at L = 2 and short cascodes; each unit at its own reference
+     - ``headroom`` at slow_cold and slow_lowrc (row headroom)
+     - least V_DS - V_dsat 0.063 V (slow_cold), 0.092 V (slow_lowrc). Closed at those corners;
+       at ss, 85 C, 1.71 V the stand-in cannot reach 1.1 x the trimmed g_d (pending crossings)
+   * - F9 250 mV at slow_cold
+     - the pair nears triode at the peak, which a cubic model cannot see
+     - serious
+     - mirror at low overdrive; the model fitted at fc (F10)
+     - ``thd`` five corners at 250 mV beside the model's figure
+     - transistor THD at 250 mV: -53.8 (tt), -51.3 (slow_cold), -54.1 (fast_hot), -49.0
+       (slow_lowrc), -58.4 dBc (fast_highrc). Open: the model is not built (pending model)
+   * - F10 the model's sweep fits the quiescent loop
+     - a static sweep shows no cubic term inside about +-90 mV
+     - serious
+     - fit g1 and a3 from the unit's differential current at fc over amplitude
+     - the model bench (to be built)
+     - open: pending model
+   * - F11 gain at fast process has no room for the drawn cell
+     - +1.51 dB and Q 4.87 at ff, -40 C
+     - serious
+     - lag toward 0.3 deg with the accumulation zero (F2), R_z removed, the CMFB sense narrowed
+     - ``trim`` five corners over T and V; ``cell_thd`` phase_deg
+     - gain -1.23 to -0.43 dB at all 20 points; lag 0.23 to 0.40 deg. Open: the extracted
+       cell and the sense net's capacitance budget (pending layout)
+   * - F12 the trimmed fc over supply and temperature
+     - fc moves 2.7 to 4.4 % over 0.18 V; -6.3 % at ff, -40 C, 1.71 V
+     - serious
+     - DAC cascoded (its supply term 0.16 to 0.28 %, ``dac`` five corners); the unit's term
+       not mended after three attempts
+     - ``trim`` five corners with the code held (rows fc_supply, fc_drift)
+     - fc_supply 1.25 to 3.01 % (limit 1), fc_drift -6.52 to +1.04 % (limit +-3). Open, with
+       doc/attempts/fc_supply-1.md to -3.md and fc_drift-1.md to -3.md; the search at 1.79 and
+       1.81 V is not run
+   * - F13 each cell matched to a device outside it
+     - chosen code 7 to 12, gain -0.51 to +0.85 dB over 30 samples
+     - serious
+     - gm_ref, a reference in each unit; the trim core eight against 64 devices
+     - ``psrr`` 30 samples at tt (rows code_mismatch, gain_mismatch); ``unit_gd`` 30 samples
+     - code 7 to 9 against 8 (met); gain within 0.63 dB of nominal, 4 of 30 outside 0.5 dB
+       (open, doc/attempts/gain_mismatch-1.md to -3.md); one unit's g_d 2.06 % (one sigma) and
+       each cell's sensed current against I_p per sample (``unit_gd``; the filter bench does
+       not print each cell's I_SS)
+   * - F14 crossings of passives and transistors
+     - 10.12 MHz at code 0 and fc flat from code 12 at slow_lowrc; g_d 9 to 12 % from ss to ff
+     - serious
+     - the trim core is the pair's own device with the code as its resistor (g_d = c / R)
+     - ``dac`` five corners (gd_code8_27_us); ``trim`` five corners
+     - g_d at code 8, 27 C, ss against ff with the same passives: -1.2 % (low R C), -2.3 %
+       (high R C); fc at code 8, 27 C spans x1.678; code 0 at most 9.45 MHz and code 15 at
+       least 10.81 MHz. Closed on the schematic
+   * - F15 node CM out of its window
+     - 0.997 to 1.02 V at the slow and cold ends
+     - serious
+     - vcmref from cm_ref; a slow integrating path in the CMFB (44 dB more DC gain)
+     - ``cmfb`` five corners, -40/85 C, 1.71/1.89 V (row node_cm); ``cm_ref`` (vcmref)
+     - node CM within 22.4 mV of 1.1 V (limit 50); vcmref 1.080 to 1.120 V over five corners,
+       T and V (``signoff sim ... cm_ref --at temp=-40,85 --at vdd=1.71,1.89``). Closed
+   * - IM3 C_F alone does not linearise in-band IM3
+     - the 1 MHz difference tone of two in-band tones does not reach the tail
+     - serious
+     - the foot held by a flipped voltage follower, low impedance from the loop's crossover
+       to 20 MHz
+     - ``tail_loop`` (row foot_impedance); ``cell_thd`` two tones at 9.5 and 10.5 MHz (row
+       im3_linearised)
+     - IM3 improvement 10.42 dB against HD3's 10.68 dB (tt); \|R + Z_F\| at most 3.07 kOhm.
+       Closed on the transistors; the model's IM3 check waits for the model

@@ -26,17 +26,41 @@ g_d (v_inp - v_inn) flows into `outp` and the opposite into `outn`; g_d = 23.6 u
 (Gm_unit = 2 g_d = 47 uS, fully differential). Outputs are high impedance; their common mode is
 held by the CMFB of the node they drive. Budget: at most 50 uA a unit (two tails, 25 uA each).
 
+Two single-ended cells (gm_pair and gm_tail each), inputs crossed, share one reference (gm_ref)
+and one cascode level (gm_casc). In gm_pair the lvt pair (W=0.42 L=1, the trim core's own
+device) drives a cascoded PMOS mirror; the diode side is the cell's sense node. In gm_tail the
+pair's common source p carries R to a foot F held by a flipped voltage follower of the input CM
+(vcm on the follower's gates, R1 from F to its source), so the tail current rises with the
+square of the input and cancels the pair's cubic term (the transconductor paper, sections 3
+and 4); a slow loop (ota_miller, unity gain 54 to 66 kHz) steals current from the follower until
+the sense diode's V_sg equals the reference's. gm_ref holds two copies of the cascoded sense
+diode, fed by copies of the trim diode on `vtn`: each cell is matched to a reference inside its
+own unit, common-centroid with its two sense diodes. A pfet in accumulation on the mirror's
+internal node puts a zero on the mirror pole, so the unit lags 0.23 to 0.40 deg at 10 MHz over
+the five corners.
+
+## trim_dac and bias_cgm
+bias_cgm is a constant-gm nfet beta multiplier (K = 4, 1 uA) that makes `vbias` and sources
+`iref` (about 21 uA at tt). trim_dac is a second beta multiplier built from the pair's own
+device (eight copies against 64, K = 8) whose resistor is the trim code: g_d = c / R(code) for
+that device at the pair's current density, so g_d follows 1/R over process, and the trim moves
+R, not a current ratio. R(code) is a binary series chain (shorted bit by bit) and a parallel
+group (added bit by bit), for near-equal steps in ln g_d. `iref` lands on a code-switched
+resistor at R's foot: its drop against R's is the temperature correction. An lvt cascode, biased
+from diodes on R's top, keeps M2's V_DS off vdd. `vtn` is one copy's current into the
+nfet W=2 L=4 diode, bypassed to vss by 3.2 pF. 98 uA for both blocks at tt.
+
 ## The code
 `d3 d2 d1 d0` are static CMOS levels (vss or vdd), binary, d3 the MSB. The centre frequency
 rises at every step of the code, at every corner.
 
 ## cmfb
-Ports `p n vcm vcmref vbias vdd vss`. A resistive sense (2 x 650 kOhm, a 0.39 pF MIM across
-each half) feeds a 4 uA pair whose two halves drive equal CM currents into both nodes (the fast
+Ports `p n vcm vcmref vbias vdd vss`. A resistive sense (2 x 1.3 MOhm of 0.35 um strips, a
+0.39 pF MIM across each half) feeds a 4 uA pair whose two halves drive equal CM currents into both nodes (the fast
 path: CM unity gain 3 to 4.2 MHz, 81 to 84 deg of margin in the block bench). A slow 0.3 uA
 integrator of vcmref - vcm drives the pair's other gate and adds 44 dB of DC gain, so a 4 uA CM
 imbalance leaves the node within a few mV of vcmref; its 2 pF MIM to vss keeps its doublet near
-0.2 MHz, far below the crossover. The sense loads a node by 0.027 to 0.040 of Gm3. 14 uA.
+0.2 MHz, far below the crossover. The sense loads a node by 0.018 to 0.035 of Gm3 in the whole filter. 14 uA.
 
 ## cm_ref
 Ports `vcmref vbias vdd vss`. A weak-inversion nfet PTAT core (M2 = 8 x M1, R0 two resistor

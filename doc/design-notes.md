@@ -36,6 +36,12 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    margin: the 1 A AC drive of one copy reached the others through their common vbias node.
    Fix: one vbias copy per block in the bench.
 
+8. **Sense resistors loaded the nodes at fc.** The 2 x 650 kOhm sense of 0.69 um strips took
+   2.4 uS of real conductance from each BP node at 10 MHz through their distributed body
+   capacitance: 0.31 dB of the gain at fc (bpf 4). Fix: 0.35 um strips of twice the
+   resistance, four legs a side (1.3 MOhm): load_ratio 0.015 (tt), 0.019 (slow_lowrc),
+   0.0125 (fast_highrc) of Gm3 (`cmfb_block`), the CM loop's margin unchanged (82 to 84 deg).
+
 ## cm_ref
 
 1. **vcmref follows the resistor corner.** All its currents scale as 1/R and the pfet diode's
@@ -76,6 +82,49 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    the share). A PTAT/R share rises about +0.28 %/K where g_d needs about +0.45 %/K, so a PTAT
    share alone cannot close it: a lower-TC current is subtracted instead. The filter's own
    figure is fc_trimmed over temperature (`trim`).
+
+4. **g_d did not follow the process (F14).** The ratio DAC scaled a current from an lvt
+   beta multiplier whose device (L=2, twice the pair's density) stood in for the pair: at code 0
+   it gave 3.33 uA at ss and 2.21 uA at ff with low R and C, half again as much at ss where the
+   pair asks for about a tenth more, so g_d at a fixed code moved 9 to 12 % from ss to ff, and
+   at slow_lowrc the tail stack left saturation from code 12 (fc 16.03 MHz at codes 13 and 14).
+   Fix: the beta multiplier is built from the pair's own device (lvt W=0.42 L=1, two copies
+   against sixteen, K=8) and its resistor is the code, so g_d = c / R(code) for the pair's
+   device at the pair's density; the trim moves R, not a current ratio. g_d at code 8, 27 C,
+   same passives: ss against ff +0.7 %, slow_lowrc against fast_hot +1.2 %, slow_cold against
+   fast_highrc +0.2 % (`dac`, 27 C). With K=4 and one copy a side, a few mV of mismatch
+   between the sides tilted g_d by up to 47 % at -40 C (`dac`, mismatch samples): hence K=8
+   and two copies.
+5. **The core's current rode on vdd.** M2's drain sat on the pmos mirror, so g_d moved 1.3 % over
+   90 mV of supply (`dac`, tt, --at vdd). Fix: an lvt cascode on M2, its gate from two weak lvt
+   diodes on R's top so that M2's V_DS follows R's drop at every code: 0.13 to 0.26 % over
+   1.71 / 1.89 V at the five corners (`dac`).
+6. **fc still moves with the supply (F12).** With the DAC flat over supply, fc at a held code
+   still moves 1.22 to 3.04 % over 1.71 / 1.89 V (`trim`, five corners): the sense diode's
+   V_sg is fixed by the current, so xm1's V_DS is vdd less V_sg and follows the supply, while
+   xm2's drain sits on the node at 1.1 V; the pair's output conductance turns that into g_d.
+   The DAC cascode (5), a doubled mirror (gm_cell 13) and an out-side cascode (gm_cell 14) are
+   the three attempts (doc/attempts/fc_supply-1.md to -3.md); fc_supply stays pending.
+7. **Drift at a held code over temperature and supply.** iref lands on a code-switched resistor
+   (1.2 kOhm at code 0 to 1.5 kOhm at 15) so that its share of R's drop, the temperature term,
+   stays alike over the codes. g_d at code 8, -40 / 85 C: -1.85 / -1.89 % (tt), -2.95 / -1.48 %
+   (slow_cold), -0.39 / -2.60 % (fast_hot), -2.48 / -2.64 % (slow_lowrc), +0.09 / -1.98 %
+   (fast_highrc) (`dac`). The curvature (g_d peaks near 27 C) is left; with the supply term of 6
+   the filter's drift at a held code reaches -6.37 % (slow_cold, -40 C, 1.71 V; `trim`, five
+   corners), over the +-3 % of fc_drift, which stays pending with its three attempts
+   (doc/attempts/fc_drift-1.md to -3.md).
+
+8. **The code spread under mismatch (F13).** With two core devices against sixteen, I_p spread
+   10.5 % (one sigma, `dac`, tt, 30 samples), and the filter's chosen code ran from 6 to 11
+   against 8 (`psrr`, tt, 30 samples): an offset between M1 and M2 adds to R's drop, and the
+   core's own V_ov(1 - 1/sqrt K) is under 0.1 V. Fix: eight against 64, every resistor a quarter
+   and iref four times (bias_cgm's copy and its weak diode with it): I_p spreads 4.8 % and the
+   code runs from 7 to 9 (`psrr`, tt, 30 samples); 98 uA for bias and DAC at tt instead of 29.
+   The first scaled version gave 1.9 times the current: the cascode diodes' feed (XP4) also
+   flows through R and had stayed at its old share, and resistors four times as wide are not a
+   quarter of the resistance (the kit's end resistance and width offset), so each length was
+   set from the kit's resistance at the new width, and the short landing segments are two
+   resistors in parallel at the old lengths.
 
 ## gm_cell (gm_pair, gm_tail, ota_miller)
 
@@ -132,6 +181,35 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    fifths of its gain: unity gain 12 kHz (tail_loop, tt), under the plan's 20 kHz. Fix: Cc
    1.5 pF to 0.5 pF: 36 kHz at tt, 38 kHz at slow_cold, phase margin 84 deg.
 
+10. **gm_casc's sink in triode at slow_cold (F8).** The cascode level came from a W=0.42 L=8
+   diode (V_sg 1.66 V at tt): at 1.71 V and -40 C vcasc sat at 0.084 V and its nfet sink had
+   -24 mV of margin (`headroom`, slow_cold). Fix: the diode at L=2 (V_sg 1.27 V at tt) and
+   short cascodes (W=2 L=0.15, their node near 2 GHz) that need less V_sg; every one of the
+   unit's devices in saturation is then saturated at the highest code used, least margin
+   0.063 V at slow_cold and 0.092 V at slow_lowrc (`headroom`, five corners; project row
+   `headroom`).
+11. **Each cell matched to a device outside it (F13).** The tail loop compared its sense diode
+   with trim_dac's one vtail diode, far away and as small; over 30 samples at tt the chosen code
+   ran from 7 to 12 and the gain at fc from -0.51 to +0.85 dB (`psrr`, tt, 30 samples). Fix:
+   gm_ref, one reference per unit (two copies of the cascoded sense diode, fed by copies of
+   the trim diode on vtn), laid out common-centroid with the four sense diodes; the mirror
+   devices grew from W=4 L=0.5 (2 um2) to W=6.8 L=0.85 (5.8 um2) for the same V_sg. g_d of one
+   unit spreads 2.06 % (one sigma, `unit_gd`, tt, 30 samples); the filter's figures are the
+   rows code_mismatch and gain_mismatch.
+12. **Lag of the unit at fast process (F11).** The mirror pole and the output cascode lagged the
+   unit 2.1 deg at 10 MHz; R_z's fixed lead in bpf cancelled it at one R C only: +1.51 dB and
+   Q 4.87 at ff, -40 C. A MIM lead inside gm_pair was tried first and is not kept. Fix: a pfet
+   in accumulation on node x, whose gate-oxide capacitance follows the mirror's own gate
+   capacitance over the process corners, puts a zero on the mirror pole; the short output
+   cascode (W=2 L=0.15) moves its node near 2 GHz. W=3.5 L=4 leaves 0.23 to 0.40 deg at
+   10 MHz over the five corners (`cell_thd`, phase_deg), and R_z is gone (bpf 4).
+13. **A wider mirror for supply (F12), not kept.** Doubling the mirror (W=13.6 L=0.85) cut fc's
+   supply sensitivity to -0.87 / +0.35 % over 1.71 / 1.89 V, but the unit's improvement_db fell
+   to 5.7 dB at tt, under the cell row's 6 dB (`cell_thd`, tt, scratch copy).
+14. **A cascode on the pair's out side (F12), not kept.** An nfet cascode on xm2's drain with its
+   gate on vcm, so that xm1 and xm2 see alike V_DS whatever vdd, made fc fall with the code at
+   codes 11 to 12 at tt (`trim`, tt, scratch copy). The cause was not pursued.
+
 ## bpf
 
 1. **Centre frequency 13% low at mid-code.** With 2.9 pF MIMs per node, tt landed at code 11
@@ -157,7 +235,16 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    supplies. After the mirror cascode the drift grew (-4.6..0.0% tt, -4.7..-0.2% slow_cold,
    -6.3..+1.2% fast_hot) and the aim moved to 10.25 MHz: fc 9.46 to 10.41 MHz. The supply
    sensitivity itself (fast_hot: 7.5% of drift at a held code, against 12% of window) was left
-   open (F12; see trim_dac 4).
+   open (F12; see trim_dac 6).
+
+4. **Loss at fc once the lag was fixed (F2, F11).** With the units' lag near 0.3 deg, the nodes'
+   real conductance showed: at tt the BP node's damping read 48.8 uS of Gm3, 7.6 uS from the LP
+   path's phase, 2.44 uS of CMFB sense and 1.95 uS equivalent of R_z's lead, and the trimmed
+   gain was -2.03 dB (scratch copies of bpf at tt, the admittance of each part at 10 MHz).
+   Fix: R_z removed (-1.46 dB), the CMFB sense narrowed (cmfb 8; -1.15 dB), and the
+   accumulation zero sized to leave 0.3 deg of lag (gm_cell 12; -0.69 / -0.77 dB at 1.71 /
+   1.89 V). The gain row then holds at the five corners over -40/85 C and 1.71/1.89 V
+   (`trim`, five corners).
 
 ## Filter benches
 
@@ -168,3 +255,15 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    a toy loop of known gain: 50 at DC, 159 MHz unity gain, 91 deg, as computed by hand).
 2. **load_ratio read 0.073 against 0.033 in the block bench.** The magnitude of the node's
    admittance at 1 MHz counted the sense MIM's susceptance. Fix: the real part.
+3. **tail_loop read 267.6 deg of margin on a broken loop.** With the op-amp's Miller cap
+   misconnected, the phase at unity gain wrapped past 180 deg and the bench printed it as met.
+   Fix: the margin is wrapped into (-180, 180] deg; the same fault, planted on a copy
+   (`tests/faults/miller_cap_on_diode.patch`), now reads -92.4 deg against 68.7 deg clean
+   (`tail_loop`, tt).
+4. **A railed operating point at ff, -40 C, 1.71 V.** With the larger trim core, ngspice's
+   operating point there failed gmin and source stepping and its 10 us transient op left every
+   tail loop railed (op-amp output at 3 mV): fc read 11.64 MHz against 10.40 at 1.8 V (`trim`,
+   fast_hot). A power-up from 0 V in 10 us and a ramp from 1.8 to 1.71 V (scratch transients,
+   400 us) both settle with the loops regulating; neither reaches the railed point. Fix: the
+   filter benches run the transient op for 500 us (`optran`), long enough for the 50 kHz
+   loops: 9.97 MHz there (`trim`, fast_hot).

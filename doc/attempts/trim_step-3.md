@@ -14,6 +14,15 @@ fc rose at every code at those three corners, and the untrimmed spread from fast
 high R and C to slow transistors with low R and C was x1.92, because that DAC's current tracked
 the transistors' process (design review F14).
 
-Spread after the tracking fix: SPREAD_TEXT
+Spread after the tracking fix: with the trim core built from the pair's own device (g_d at a fixed
+code within 1.2 to 2.3 % from ss to ff with the same passives, `dac`), fc at code 8, 27 C and
+1.8 V is 13.322 MHz (fast_hot), 13.156 (slow_lowrc), 10.101 (tt), 8.146 (fast_highrc) and
+7.940 MHz (slow_cold): x1.678 over the five corners, nearly all of it from R and C (the
+crossings sit within 1.3 and 2.6 % of the corners with the same passives)
+(`signoff sim signoff/olatune.toml trim --corner tt,slow_cold,fast_hot,slow_lowrc,fast_highrc`,
+the search at 27 C and 1.8 V).
 
-Outcome: OUTCOME_TEXT
+Outcome: fifteen steps of 3 % span 1.03^15 = 1.558, under the x1.678 to be covered
+before any margin for mismatch and for the drift at a held code, so sixteen codes cannot step
+under 3 % while the range holds. The DAC spans x1.88 to x1.93 at each corner with steps of 4.47
+to 5.02 % at the chosen code (same run). trim_step stays out of reach and pending.
