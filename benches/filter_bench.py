@@ -184,6 +184,10 @@ def run_temp_vdd():
     return float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
 
 
+def searched_code():
+    return (search()[0]["code"],) + run_temp_vdd()
+
+
 def emit(name, value):
     if value is None or not np.isfinite(value):
         sys.exit(f"filter_bench: figure {name} was not measured")
@@ -234,9 +238,7 @@ def mode_trim():
 
 
 def mode_thd():
-    pick, _ = search()
-    code = pick["code"]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     fc = trimmed(code, temp, vdd)[0][0] * 1e6
     periods_settle, periods_rec, ppp = 15, 20, 100
     tper = 1.0 / fc
@@ -354,9 +356,7 @@ def cm_loops(code, temp, vdd, acp=0.5, acn=0.5):
 
 
 def mode_psrr():
-    pick, _ = search()
-    code = pick["code"]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     (fc, gdb, _), _ = trimmed(code, temp, vdd)
     fcz = fc * 1e6
     ctl = "\n".join([
@@ -385,9 +385,7 @@ def mode_psrr():
 
 
 def mode_noise():
-    pick, _ = search()
-    code = pick["code"]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     ctl = "\n".join([
         "noise v(outp,outn) vsp dec 40 1meg 100meg",
         "setplot noise2",
@@ -399,9 +397,7 @@ def mode_noise():
 
 
 def mode_power():
-    pick, _ = search()
-    code = pick["code"]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     # copies on their own supplies, biased from the trimmed filter's nets: one unit, one CMFB,
     # one bias with its DAC at the same code
     extra = "\n".join([
@@ -432,9 +428,7 @@ def mode_power():
 
 
 def mode_cmfb():
-    pick, _ = search()
-    code = pick["code"]
-    temp, vdd = run_temp_vdd()
+    code, temp, vdd = searched_code()
     cm, vcm_err, loops = cm_loops(code, temp, vdd)
     emit("code", code)
     emit("cm_bp_v", cm["bp"])
