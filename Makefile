@@ -1,33 +1,42 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/olatune.toml
+CONFIGS := signoff/olatune.toml signoff/gm_cell.toml
 PYTHON  ?= python3
 
-.PHONY: setup filter pytest signoff test plots clean
+.PHONY: setup layout filter pytest signoff test plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-filter:
+layout: build/layout/gm_cell.gds
+
+build/layout/gm_cell.gds: layout/gm_cell.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_cell.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@test -s $@ || (echo "no GDS written"; exit 1)
+
+filter: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off: prints the open list, the run's time and the verdict. Only
-# SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means all that failed is listed in
-# signoff/pending; anything else fails this target.
-signoff:
+# only SIGNOFF PASS is signed off; OPEN (exit 0) has every miss on signoff/pending
+signoff: layout
 	@mkdir -p build
 	@echo "== signoff/pending (open items) =="; cat signoff/pending; echo
-	@start=$$(date +%s); \
-	$(SIGNOFF) run $(CONFIG) -v > build/signoff-run.log 2>&1; rc=$$?; \
-	end=$$(date +%s); cat build/signoff-run.log; \
-	echo "signoff run took $$((end - start)) s (exit $$rc)"; \
-	last=$$(tail -n 1 build/signoff-run.log); \
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$rc ;; *) echo "signoff verdict: $$last"; exit 1 ;; esac
+	@fail=0; for cfg in $(CONFIGS); do \
+	  name=$$(basename $$cfg .toml); start=$$(date +%s); \
+	  $(SIGNOFF) run $$cfg -v > build/signoff-$$name.log 2>&1; rc=$$?; \
+	  end=$$(date +%s); cat build/signoff-$$name.log; \
+	  echo "signoff run $$cfg took $$((end - start)) s (exit $$rc)"; \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$rc -eq 0 ] || fail=1 ;; \
+	    *) echo "signoff verdict of $$cfg: $$last"; fail=1 ;; esac; \
+	done; exit $$fail
 
-test: pytest signoff
+test: pytest layout signoff
 
 plots:
 	$(PYTHON) scripts/plots.py

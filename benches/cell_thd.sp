@@ -73,7 +73,7 @@ echo "iq_unit_ua = $&iqu"
 echo "iss_a_ua = $&issau"
 echo "iout_p_na = $&iopn"
 echo "iout_n_na = $&ionn"
-print v(xdut.sa) v(xdut.pa) v(xdut.xta.f) v(xdut.xta.q) v(xdut.vref) v(xdut.vcasc) v(xdut.xta.g)
+print v(xdut.sa) v(xdut.pa) v(xdut.xta.q) v(xdut.vref) v(xdut.vcasc) v(xdut.xta.g)
 alter iha dc = $&issa
 alter ihb dc = $&issb
 * g_d and the unit's lag at 10 MHz from its short-circuit output current

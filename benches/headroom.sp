@@ -16,7 +16,22 @@ rcp inp vcm 500k
 rcn inn vcm 500k
 voutp outp 0 1.05
 voutn outn 0 1.05
-xdut inp inn outp outn vcm vtn vbias vdd 0 gm_cell
+* the unit from its children: device probes need the schematic's names, and the
+* capacitance-only extraction of the drawn cell moves no operating point
+.subckt unit inp inn outp outn vcm vtn vbias vdd vss
+xpa inp inn outp pa sa vdd vss vcasc gm_pair
+xta pa sa vcm vref vtn vdd vss gm_tail
+xpb inn inp outn pb sb vdd vss vcasc gm_pair
+xtb pb sb vcm vref vtn vdd vss gm_tail
+xref vref vtn vcasc vdd vss gm_ref
+xcasc vcasc vbias vdd vss gm_casc
+.ends unit
+xu inp inn outp outn vcm vtn vbias vdd 0 unit
+* the drawn cell beside it, on its own supply and outputs, as a check of that
+vddd vddd 0 {vdd}
+vdp odp 0 1.05
+vdn odn 0 1.05
+xdut inp inn odp odn vcm vtn vbias vddd 0 gm_cell
 .control
 * g_d at 10 mhz: 1.1 x 23.6 us x the corner's mim ratio, the trimmed g_d plus a step and drift
 alter @vct[acmag] = 1
@@ -50,56 +65,56 @@ let ipu = $ipv*1e6
 echo "ip_ua = $&ipu"
 * every mos device but the steal caps (xml1, xml2), in triode by design below their cap
 let mg = vector(50)
-let mg[0] = abs(@m.xdut.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mg[1] = abs(@m.xdut.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mg[2] = abs(@m.xdut.xpa.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpa.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[3] = abs(@m.xdut.xpa.xm3c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpa.xm3c.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[4] = abs(@m.xdut.xpa.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpa.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[5] = abs(@m.xdut.xpa.xm4c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpa.xm4c.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[6] = abs(@m.xdut.xpb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mg[7] = abs(@m.xdut.xpb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mg[8] = abs(@m.xdut.xpb.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpb.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[9] = abs(@m.xdut.xpb.xm3c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpb.xm3c.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[10] = abs(@m.xdut.xpb.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpb.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[11] = abs(@m.xdut.xpb.xm4c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpb.xm4c.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[12] = abs(@m.xdut.xta.xmf1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xta.xmf1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mg[13] = abs(@m.xdut.xta.xmf2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xta.xmf2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mg[14] = abs(@m.xdut.xta.xmb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xta.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[15] = abs(@m.xdut.xta.xmb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xta.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[16] = abs(@m.xdut.xta.xmb3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xta.xmb3.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[17] = abs(@m.xdut.xta.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.xmn.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[18] = abs(@m.xdut.xta.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.xms.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[19] = abs(@m.xdut.xta.xota.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xta.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[20] = abs(@m.xdut.xta.xota.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xta.xota.xm2.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[21] = abs(@m.xdut.xta.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[22] = abs(@m.xdut.xta.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[23] = abs(@m.xdut.xta.xota.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.xota.xm5a.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[24] = abs(@m.xdut.xta.xota.xm5b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.xota.xm5b.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[25] = abs(@m.xdut.xta.xota.xm6a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xta.xota.xm6a.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[26] = abs(@m.xdut.xta.xota.xm6b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xta.xota.xm6b.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[27] = abs(@m.xdut.xtb.xmf1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtb.xmf1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mg[28] = abs(@m.xdut.xtb.xmf2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xtb.xmf2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mg[29] = abs(@m.xdut.xtb.xmb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtb.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[30] = abs(@m.xdut.xtb.xmb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtb.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[31] = abs(@m.xdut.xtb.xmb3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtb.xmb3.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[32] = abs(@m.xdut.xtb.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtb.xmn.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[33] = abs(@m.xdut.xtb.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtb.xms.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[34] = abs(@m.xdut.xtb.xota.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtb.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[35] = abs(@m.xdut.xtb.xota.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtb.xota.xm2.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[36] = abs(@m.xdut.xtb.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtb.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[37] = abs(@m.xdut.xtb.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtb.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[38] = abs(@m.xdut.xtb.xota.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtb.xota.xm5a.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[39] = abs(@m.xdut.xtb.xota.xm5b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xtb.xota.xm5b.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[40] = abs(@m.xdut.xtb.xota.xm6a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtb.xota.xm6a.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[41] = abs(@m.xdut.xtb.xota.xm6b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtb.xota.xm6b.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[42] = abs(@m.xdut.xref.xr1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref.xr1.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[43] = abs(@m.xdut.xref.xr1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref.xr1c.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[44] = abs(@m.xdut.xref.xr2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref.xr2.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[45] = abs(@m.xdut.xref.xr2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref.xr2c.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[46] = abs(@m.xdut.xref.xn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xref.xn1.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[47] = abs(@m.xdut.xref.xn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xref.xn2.msky130_fd_pr__nfet_01v8[vdsat])
-let mg[48] = abs(@m.xdut.xcasc.xcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcasc.xcb.msky130_fd_pr__pfet_01v8[vdsat])
-let mg[49] = abs(@m.xdut.xcasc.xcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcasc.xcs.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[0] = abs(@m.xu.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mg[1] = abs(@m.xu.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mg[2] = abs(@m.xu.xpa.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpa.xm3.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[3] = abs(@m.xu.xpa.xm3c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpa.xm3c.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[4] = abs(@m.xu.xpa.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpa.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[5] = abs(@m.xu.xpa.xm4c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpa.xm4c.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[6] = abs(@m.xu.xpb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xpb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mg[7] = abs(@m.xu.xpb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xpb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mg[8] = abs(@m.xu.xpb.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpb.xm3.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[9] = abs(@m.xu.xpb.xm3c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpb.xm3c.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[10] = abs(@m.xu.xpb.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpb.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[11] = abs(@m.xu.xpb.xm4c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpb.xm4c.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[12] = abs(@m.xu.xta.xmf1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xta.xmf1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mg[13] = abs(@m.xu.xta.xmf2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xta.xmf2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mg[14] = abs(@m.xu.xta.xmb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xta.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[15] = abs(@m.xu.xta.xmb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xta.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[16] = abs(@m.xu.xta.xmb3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xta.xmb3.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[17] = abs(@m.xu.xta.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xta.xmn.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[18] = abs(@m.xu.xta.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xta.xms.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[19] = abs(@m.xu.xta.xota.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xta.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[20] = abs(@m.xu.xta.xota.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xta.xota.xm2.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[21] = abs(@m.xu.xta.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xta.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[22] = abs(@m.xu.xta.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xta.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[23] = abs(@m.xu.xta.xota.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xta.xota.xm5a.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[24] = abs(@m.xu.xta.xota.xm5b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xta.xota.xm5b.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[25] = abs(@m.xu.xta.xota.xm6a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xta.xota.xm6a.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[26] = abs(@m.xu.xta.xota.xm6b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xta.xota.xm6b.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[27] = abs(@m.xu.xtb.xmf1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xtb.xmf1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mg[28] = abs(@m.xu.xtb.xmf2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xtb.xmf2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mg[29] = abs(@m.xu.xtb.xmb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xtb.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[30] = abs(@m.xu.xtb.xmb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xtb.xmb2.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[31] = abs(@m.xu.xtb.xmb3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xtb.xmb3.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[32] = abs(@m.xu.xtb.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xtb.xmn.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[33] = abs(@m.xu.xtb.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xtb.xms.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[34] = abs(@m.xu.xtb.xota.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xtb.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[35] = abs(@m.xu.xtb.xota.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xtb.xota.xm2.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[36] = abs(@m.xu.xtb.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xtb.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[37] = abs(@m.xu.xtb.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xtb.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[38] = abs(@m.xu.xtb.xota.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xtb.xota.xm5a.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[39] = abs(@m.xu.xtb.xota.xm5b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xtb.xota.xm5b.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[40] = abs(@m.xu.xtb.xota.xm6a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xtb.xota.xm6a.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[41] = abs(@m.xu.xtb.xota.xm6b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xtb.xota.xm6b.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[42] = abs(@m.xu.xref.xr1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xref.xr1.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[43] = abs(@m.xu.xref.xr1c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xref.xr1c.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[44] = abs(@m.xu.xref.xr2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xref.xr2.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[45] = abs(@m.xu.xref.xr2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xref.xr2c.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[46] = abs(@m.xu.xref.xn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xref.xn1.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[47] = abs(@m.xu.xref.xn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xref.xn2.msky130_fd_pr__nfet_01v8[vdsat])
+let mg[48] = abs(@m.xu.xcasc.xcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xcasc.xcb.msky130_fd_pr__pfet_01v8[vdsat])
+let mg[49] = abs(@m.xu.xcasc.xcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xcasc.xcs.msky130_fd_pr__nfet_01v8[vdsat])
 let vmin = vecmin(mg)
 let kk = 0
 foreach nm xpa.xm1 xpa.xm2 xpa.xm3 xpa.xm3c xpa.xm4 xpa.xm4c xpb.xm1 xpb.xm2 xpb.xm3 xpb.xm3c xpb.xm4 xpb.xm4c xta.xmf1 xta.xmf2 xta.xmb1 xta.xmb2 xta.xmb3 xta.xmn xta.xms xta.xota.xm1 xta.xota.xm2 xta.xota.xm3 xta.xota.xm4 xta.xota.xm5a xta.xota.xm5b xta.xota.xm6a xta.xota.xm6b xtb.xmf1 xtb.xmf2 xtb.xmb1 xtb.xmb2 xtb.xmb3 xtb.xmn xtb.xms xtb.xota.xm1 xtb.xota.xm2 xtb.xota.xm3 xtb.xota.xm4 xtb.xota.xm5a xtb.xota.xm5b xtb.xota.xm6a xtb.xota.xm6b xref.xr1 xref.xr1c xref.xr2 xref.xr2c xref.xn1 xref.xn2 xcasc.xcb xcasc.xcs
@@ -109,19 +124,19 @@ foreach nm xpa.xm1 xpa.xm2 xpa.xm3 xpa.xm3c xpa.xm4 xpa.xm4c xpb.xm1 xpb.xm2 xpb
   end
   let kk = kk + 1
 end
-let ra = (@m.xdut.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[id])/(2*$ipv)
-let rb = (@m.xdut.xpb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpb.xm2.msky130_fd_pr__nfet_01v8_lvt[id])/(2*$ipv)
-let r1 = @m.xdut.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[id]/$ipv
-let ms = abs(@m.xdut.xta.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xta.xms.msky130_fd_pr__nfet_01v8[vdsat])
-let m1 = abs(@m.xdut.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m2 = abs(@m.xdut.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m4 = abs(@m.xdut.xpa.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpa.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let mc = abs(@m.xdut.xpa.xm4c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xpa.xm4c.msky130_fd_pr__pfet_01v8[vdsat])
-let mcs = abs(@m.xdut.xcasc.xcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcasc.xcs.msky130_fd_pr__nfet_01v8[vdsat])
-let vf = v(xdut.xta.f)
-let vp = v(xdut.pa)
-let vq = v(xdut.xta.q)
-let vc = v(xdut.vcasc)
+let ra = (@m.xu.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xu.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[id])/(2*$ipv)
+let rb = (@m.xu.xpb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xu.xpb.xm2.msky130_fd_pr__nfet_01v8_lvt[id])/(2*$ipv)
+let r1 = @m.xu.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[id]/$ipv
+let ms = abs(@m.xu.xta.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xta.xms.msky130_fd_pr__nfet_01v8[vdsat])
+let m1 = abs(@m.xu.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xpa.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m2 = abs(@m.xu.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xu.xpa.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m4 = abs(@m.xu.xpa.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpa.xm4.msky130_fd_pr__pfet_01v8[vdsat])
+let mc = abs(@m.xu.xpa.xm4c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xu.xpa.xm4c.msky130_fd_pr__pfet_01v8[vdsat])
+let mcs = abs(@m.xu.xcasc.xcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xu.xcasc.xcs.msky130_fd_pr__nfet_01v8[vdsat])
+let vf = v(xu.xta.f)
+let vp = v(xu.pa)
+let vq = v(xu.xta.q)
+let vc = v(xu.vcasc)
 echo "vf_v = $&vf"
 echo "vp_v = $&vp"
 echo "vq_v = $&vq"
@@ -136,6 +151,10 @@ echo "vcasc_v = $&vc"
 echo "iss_ratio = $&ra"
 echo "iss_ratio_b = $&rb"
 echo "sensed_ratio = $&r1"
-print v(xdut.sa) v(xdut.vref) v(xdut.xta.g) v(xdut.xta.y) v(xdut.xta.z)
+print v(xu.sa) v(xu.vref) v(xu.xta.g) v(xu.xta.y) v(xu.xta.z)
+let dsa = 1000*abs(v(xdut.sa) - v(xu.sa))
+let dpa = 1000*abs(v(xdut.pa) - v(xu.pa))
+echo "drawn_sense_diff_mv = $&dsa"
+echo "drawn_tail_diff_mv = $&dpa"
 .endc
 .end

@@ -8,11 +8,13 @@ rises with the square of the input, which cancels the cubic term of its output c
 Automatic Compensation Technique for Temperature", sections 3 and 4). A 4-bit code on pins
 trims the centre frequency; a constant-gm bias with a temperature-corrected reference holds it.
 
-Every block is built as transistors (hand-written SPICE) and the whole filter is judged on the
-schematic at five corners (the slow and fast transistors each with low and high R and C), over
--40/85 C and 1.71/1.89 V, and over 30 fixed-seed mismatch samples at typical. The layout of the
-unit, the Verilog-A model, the production trim procedure and the datasheet come next
-(`signoff/pending`).
+Every block is built as transistors (hand-written SPICE). The unit transconductor, `gm_cell`,
+is drawn in Magic from the kit's device generators (`layout/gm_cell.tcl`); it passes the kit's
+KLayout DRC deck, Magic's full rules and LVS, and its capacitance-only extraction stands in
+every instance of every filter bench. The whole filter is judged at five corners (the slow and
+fast transistors each with low and high R and C), over -40/85 C and 1.71/1.89 V, and over 30
+fixed-seed mismatch samples at typical. The Verilog-A model, the production trim procedure and
+the datasheet come next (`signoff/pending`).
 
 ## Block diagram
 
@@ -43,6 +45,7 @@ Gm = 47 uS) makes every transconductor, and C is about 3 pF a node.
 | `cells/bias_cgm.spice` | constant-gm beta multiplier with start-up; iref |
 | `cells/trim_dac.spice` | 4-bit trim: a beta multiplier of the pair's device whose resistor is the code, temperature-corrected |
 | `cells/bpf.spice` | the filter (10 units, 2 CMFBs, cm_ref, bias, DAC, integrating MIMs) |
+| `layout/gm_cell.tcl` | the unit's layout: kit devices placed and wired in batch Magic (`make layout`) |
 
 `doc/blocks.md` gives the interfaces and each block's working, `doc/design_review.rst` the
 design review's findings and the runs that show them, `doc/design-notes.md` each design failure
@@ -50,50 +53,81 @@ met and its fix, `doc/attempts/` the recorded attempts at rows still open.
 
 ## Results
 
-Schematic. Each figure comes from the whole sign-off, `signoff run signoff/olatune.toml`
-(`make signoff`, 1107 s), at the corner of its column: slow_cold is ss with high R and C at
--40 C and 1.71 V, fast_hot ff with low R and C at 85 C and 1.89 V, slow_lowrc ss with low R and
-C at -40 C and 1.71 V, fast_highrc ff with high R and C at 85 C and 1.89 V. A range is the least
-and greatest over -40/85 C and 1.71/1.89 V with the code held. A single bench at one corner is
-`signoff sim signoff/olatune.toml BENCH --corner C`. The trimmed benches search their own code
-at 27 C and 1.8 V: tt 8, slow_cold 14, fast_hot 2, slow_lowrc 2, fast_highrc 14.
+With the drawn unit: every filter bench runs the capacitance-only extraction of
+`gm_cell` in all of its instances (the other blocks are schematic). Each figure comes from
+`signoff sim signoff/olatune.toml BENCH --corner C` at the corner of its column, the run the
+whole sign-off (`make signoff`) repeats: slow_cold is ss with high R and C at -40 C and 1.71 V,
+fast_hot ff with low R and C at 85 C and 1.89 V, slow_lowrc ss with low R and C at -40 C and
+1.71 V, fast_highrc ff with high R and C at 85 C and 1.89 V. A range is the least and greatest
+over -40/85 C and 1.71/1.89 V with the code held. The trimmed benches search their own code at
+27 C and 1.8 V: tt 9, slow_cold 14, fast_hot 2, slow_lowrc 3, fast_highrc 14. The block benches
+`tail_loop`, `headroom` and `startup` build the unit or the bias from their schematic children
+(`headroom` also runs the drawn cell beside its copy: their sense and tail nodes agree).
 
 | row | limit | tt | slow_cold | fast_hot | slow_lowrc | fast_highrc | bench | state |
 |---|---|---|---|---|---|---|---|---|
-| fc of the trimmed filter, 27 C, 1.8 V | 9.4 to 10.6 MHz | 10.10 | | | | | trim | met |
-| fc after trim, code held | 9.4 to 10.6 MHz | 9.67 to 10.01 | 9.66 to 10.33 | 9.97 to 10.45 | 9.52 to 10.01 | 10.05 to 10.49 | trim | met |
-| gain at fc, code held | -1.5 to +1.5 dB | -0.87 to -0.70 | -0.81 to -0.66 | -0.97 to -0.67 | -1.23 to -0.98 | -0.71 to -0.43 | trim | met |
-| THD at fc, 100 mV peak | <= -40 dBc | -69.4 | -62.6 | -71.1 | -60.4 | -74.2 | thd | met |
-| cell THD improvement (tail held vs built) | >= 6 dB, tt | 10.68 | | | | | cell_thd | met |
-| differential PSRR at fc, worst of 30 samples | >= 35 dB, tt | 43.6 | | | | | psrr | met |
-| stretch: the same | >= 45 dB, tt | 43.6 (2 of 30 under 45) | | | | | psrr | not met (stretch) |
-| output noise 1 to 100 MHz | <= 500 uV rms | 330 | 275 | 382 | 311 | 345 | noise | met |
-| power, 1.8 V, 27 C | <= 1.6 mW, tt | 1.011 | | | | | power | met |
+| fc of the trimmed filter, 27 C, 1.8 V (drawn unit) | 9.4 to 10.6 MHz | 10.32 | | | | | trim | met |
+| fc after trim, code held (drawn unit) | 9.4 to 10.6 MHz | 9.85 to 10.24 | 9.52 to 10.19 | 9.79 to 10.27 | 9.72 to 10.26 | 9.90 to 10.34 | trim | met |
+| gain at fc, code held (drawn unit) | -1.5 to +1.5 dB | -0.69 to -0.48 | -0.69 to -0.51 | -0.73 to -0.37 | -1.04 to -0.76 | -0.54 to -0.22 | trim | met |
+| THD at fc, 100 mV peak (drawn unit) | <= -40 dBc | -69.5 | -62.4 | -69.5 | -60.3 | -73.9 | thd | met |
+| cell THD improvement (tail held vs built), drawn unit | >= 6 dB, tt | 10.40 | | | | | cell_thd | met |
+| differential PSRR at fc, worst of 30 samples | >= 35 dB, tt | 42.6 | | | | | psrr | met |
+| stretch: the same | >= 45 dB, tt | 42.6 (3 of 30 under 45) | | | | | psrr | not met (stretch) |
+| output noise 1 to 100 MHz (drawn unit) | <= 500 uV rms | 333 | 275 | 385 | 312 | 346 | noise | met |
+| power, 1.8 V, 27 C | <= 1.6 mW, tt | 1.084 | | | | | power | met |
 | stretch: THD at 250 mV (model) | <= -40 dBc | | | | | | model | model not built |
 | model against transistors at 100 mV | <= 3 dB, tt | | | | | | model | **not met**: model not built (pending) |
-| trim step at the chosen code | <= 3 % | 5.02 | 4.70 | 4.50 | 4.69 | 4.47 | trim | **not met**, out of reach (pending, three attempts) |
-| range margin of codes 0 and 15 around 10 MHz | >= 0 % | 28.6 | 8.1 | 5.5 | 8.3 | 9.0 | trim | met |
-| tail loop phase margin | >= 45 deg | 68.7 | 69.7 | 69.5 | 67.4 | 70.2 | tail_loop | met |
-| tail loop unity gain | <= 1000 kHz | 62.5 | 66.3 | 54.5 | 65.1 | 59.3 | tail_loop | met |
-| CMFB sense loading over Gm3 | <= 0.1 | 0.025 | 0.023 | 0.026 | 0.035 | 0.018 | cmfb | met |
-| CM loop phase margin, whole filter | >= 45 deg | 81.4 | 81.6 | 80.6 | 78.8 | 84.1 | cmfb | met |
+| trim step at the chosen code | <= 3 % | 4.37 | 4.69 | 4.49 | 5.08 | 4.46 | trim | **not met**, out of reach (pending, three attempts) |
+| range margin of codes 0 and 15 around 10 MHz | >= 0 % | 29.7 | 6.5 | 7.1 | 9.9 | 7.5 | trim | met |
+| tail loop phase margin (schematic children) | >= 45 deg | 68.7 | 69.7 | 69.5 | 67.4 | 70.2 | tail_loop | met |
+| tail loop unity gain (schematic children) | <= 1000 kHz | 62.5 | 66.3 | 54.5 | 65.1 | 59.3 | tail_loop | met |
+| CMFB sense loading over Gm3 | <= 0.1 | 0.024 | 0.023 | 0.026 | 0.034 | 0.018 | cmfb | met |
+| CM loop phase margin, whole filter | >= 45 deg | 81.5 | 81.6 | 80.8 | 78.9 | 84.2 | cmfb | met |
 | bias and DAC start-up, ramped supply, -40 and 85 C | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | startup | met |
 | project: \|R + Z_F\| from 1 to 20 MHz (review case IM3) | <= 4.2 kOhm | 2.55 | 2.72 | 2.87 | 2.12 | 3.07 | tail_loop | met |
-| project: unit IM3 improvement, 9.5 and 10.5 MHz | >= 6 dB, tt | 10.42 | | | | | cell_thd | met |
-| project: fc drift at the held code | +-3 % | -4.23 to -0.95 | -6.52 to +0.02 | -3.55 to +1.04 | -5.51 to -0.65 | -3.81 to +0.42 | trim | **not met** (pending, three attempts) |
-| project: fc over 1.71/1.89 V at the held code | <= 1 % | 1.42 to 2.47 | 2.02 to 3.01 | 1.25 to 2.37 | 1.66 to 2.53 | 1.56 to 2.81 | trim | **not met** (pending, three attempts) |
+| project: unit IM3 improvement, 9.5 and 10.5 MHz, drawn unit | >= 6 dB, tt | 10.44 | | | | | cell_thd | met |
+| project: fc drift at the held code | +-3 % | -4.64 to -0.86 | -6.50 to +0.02 | -3.63 to +1.08 | -5.87 to -0.56 | -3.84 to +0.44 | trim | **not met** (pending, three attempts) |
+| project: fc over 1.71/1.89 V at the held code | <= 1 % | 1.56 to 2.66 | 2.03 to 3.02 | 1.31 to 2.40 | 1.86 to 2.71 | 1.57 to 2.82 | trim | **not met** (pending, three attempts) |
 | project: node CM from 1.1 V | <= 50 mV | 6.1 | 4.8 | 5.9 | 21.2 | 22.4 | cmfb | met |
-| project: code against nominal, 30 samples | <= 1 code, tt | 0 to 1 | | | | | psrr | met |
-| project: gain at fc against nominal, 30 samples | <= 0.5 dB, tt | 0.63 (4 of 30 over) | | | | | psrr | **not met** (pending, three attempts) |
-| project: CM loop phase margin, 30 samples | >= 45 deg, tt | 80.8 | | | | | psrr | met |
-| project: least V_DS - V_dsat in the unit | >= 0 V | | 0.063 | | 0.092 | | headroom | met |
+| project: code against nominal, 30 samples | <= 1 code, tt | 0 to 2 (1 of 30 at 2) | | | | | psrr | **not met** (pending) |
+| project: gain at fc against nominal, 30 samples | <= 0.5 dB, tt | 0.72 (2 of 30 over) | | | | | psrr | **not met** (pending, three attempts) |
+| project: CM loop phase margin, 30 samples | >= 45 deg, tt | 81.0 | | | | | psrr | met |
+| project: least V_DS - V_dsat in the unit (schematic children) | >= 0 V | | 0.063 | | 0.092 | | headroom | met |
+| drawn unit alone: lag at 10 MHz (`signoff/gm_cell.toml`) | <= 0.6 deg | 0.48 | 0.45 | 0.54 | | | cell_thd | met |
 
-Outside CI, the block benches and the filter's THD were run once at two more crossings
-(`signoff sim signoff/olatune.toml BENCH --corner fast_hot --at temp=-40 --at vdd=1.71,1.89`
-and `--corner slow_cold --at temp=85 --at vdd=1.71`): at ff, -40 C every row of those benches is met (THD at
-100 mV -57.2 dBc at 1.71 V); ss at 85 C meets the filter's rows (THD -74.7 dBc) but the unit's
-cell rows, judged at tt, read 4.06 and 4.25 dB there, and the headroom stand-in cannot reach
-its target current (`signoff/pending`, crossings).
+The drawn unit alone (`signoff run signoff/gm_cell.toml`): zero errors in the kit's KLayout deck
+and Magic's full rules, LVS 67 devices and 9 ports matched, 10019 um2 (107.3 x 93.4 um),
+798.8 fF of wiring. Outside CI, the block benches and the filter's THD were run once on the
+schematic at two more crossings (`signoff sim signoff/olatune.toml BENCH --corner fast_hot
+--at temp=-40 --at vdd=1.71,1.89` and `--corner slow_cold --at temp=85 --at vdd=1.71`): at ff,
+-40 C every row of those benches is met (THD at 100 mV -57.2 dBc at 1.71 V); ss at 85 C meets
+the filter's rows (THD -74.7 dBc) but the unit's cell rows, judged at tt, read 4.06 and 4.25 dB
+there, and the headroom stand-in cannot reach its target current (`signoff/pending`,
+crossings). They were not rerun with the drawn unit.
+
+## Layout of the unit
+
+![gm_cell, drawn](doc/plots/gm_cell_layout.png)
+
+(generated by `scripts/layout_png.py` from `build/layout/gm_cell.gds`, `make layout`)
+
+`layout/gm_cell.tcl` places each device from the kit's generators and wires it by hand:
+mirror and cascode rows at the top, the lvt pair row, the tail row, the op-amps at the bottom,
+cell a the mirror image of cell b about the vertical axis, the shared reference on the axis
+(`doc/blocks.md`, Layout of gm_cell). The drawn unit against its schematic (`signoff sim
+signoff/olatune.toml cell_thd` and `trim`, five corners, with and without `--schematic`):
+
+| corner | unit lag at 10 MHz, deg | trimmed gain at fc, dB | Q | chosen code | untrimmed fc, all codes |
+|---|---|---|---|---|---|
+| tt | 0.31 -> 0.48 | -0.76 -> -0.56 | 3.66 -> 3.75 | 8 -> 9 | -1.52 to -1.62 % |
+| slow_cold | 0.33 -> 0.45 | -0.71 -> -0.57 | 3.70 -> 3.77 | 14 -> 14 | -1.36 to -1.44 % |
+| fast_hot | 0.30 -> 0.54 | -0.88 -> -0.62 | 3.60 -> 3.71 | 2 -> 2 | -1.72 to -1.83 % |
+| slow_lowrc | 0.23 -> 0.41 | -0.98 -> -0.76 | 3.55 -> 3.64 | 2 -> 3 | -1.73 to -1.82 % |
+| fast_highrc | 0.40 -> 0.56 | -0.62 -> -0.45 | 3.73 -> 3.81 | 14 -> 14 | -1.35 to -1.43 % |
+
+Gain and Q at 27 C and 1.8 V. The sense net carries 8.0 fF of wiring (budget 10 fF, design
+review F11); the unit's inputs and outputs add 5 to 6 fF and 2.5 fF to the integrating nodes,
+which lowers fc at every code.
 
 ![Trimmed response at tt](doc/plots/response_tt.png)
 ![Untrimmed fc at every code](doc/plots/fc_codes.png)
@@ -103,8 +137,9 @@ its target current (`signoff/pending`, crossings).
 - `signoff`, the project's sign-off (`signoff help`). Its verdict is its last line; only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending
   list, `signoff/pending`, which CI prints.
-- ngspice (45), the SKY130 kit under `$PDK_ROOT` (its `libs.tech/combined` models), Python 3.11
-  with numpy, scipy, pytest and matplotlib (`requirements.txt`), make.
+- ngspice (45), Magic (with the kit's `sky130A.magicrc`), the SKY130 kit under `$PDK_ROOT` (its
+  `libs.tech/combined` models and device generators), Python 3.11 with numpy, scipy, pytest and
+  matplotlib (`requirements.txt`), make; KLayout's Python module for the layout's PNG.
 
 ## Use
 
@@ -113,8 +148,12 @@ Set-up, then the main job (the filter at typical: trim search, trimmed response,
     make setup
     make filter
 
-The test command (pytest, then the whole sign-off, which prints the pending list, the run's
-time and the verdict):
+The layout (batch Magic; GDS, .mag files and the log go to `build/` only):
+
+    make layout
+
+The test command (pytest, the layout, then the whole sign-off of the filter and of the drawn
+unit alone, which prints the pending list, each run's time and verdict):
 
     make test
 
@@ -122,7 +161,7 @@ time and the verdict):
 one corner: `signoff sim signoff/olatune.toml BENCH --corner tt`. `make plots` remakes the PNG
 plots in `doc/plots/` from the run folders of `signoff sim signoff/olatune.toml trim --corner
 tt,slow_cold,fast_hot,slow_lowrc,fast_highrc` and `signoff sim signoff/olatune.toml thd --corner
-tt`.
+tt`; `python3 scripts/layout_png.py` the layout's PNG from `build/layout/gm_cell.gds`.
 
 ## Layout of the repository
 
@@ -130,6 +169,7 @@ tt`.
   command bench of the whole filter (trim search in one ngspice session, then the held code).
 - `olatune/` Python: `thd.py` (THD and IM3 by an FFT over whole periods), `trim.py` (the trim
   search's pick). `tests/` their pytest cases; inputs the project writes in `tests/cases/`.
-- `signoff/` the configuration, the locked limits (a copy of the specification's lock) and
-  the pending list. `tests/faults/` deliberate test bugs, each a patch that the sign-off applies
+- `layout/gm_cell.tcl` the unit's layout script. `signoff/` the filter's configuration
+  (`olatune.toml`), the drawn unit's (`gm_cell.toml`), the locked limits (a copy of the
+  specification's lock) and the pending list. `tests/faults/` deliberate test bugs, each a patch that the sign-off applies
   to a copy and that a row must catch.

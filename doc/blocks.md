@@ -37,7 +37,7 @@ the sense diode's V_sg equals the reference's. gm_ref holds two copies of the ca
 diode, fed by copies of the trim diode on `vtn`: each cell is matched to a reference inside its
 own unit, common-centroid with its two sense diodes. A pfet in accumulation on the mirror's
 internal node puts a zero on the mirror pole, so the unit lags 0.23 to 0.40 deg at 10 MHz over
-the five corners.
+the five corners on the schematic, and 0.41 to 0.56 deg drawn (its sense wiring adds the rest).
 
 ## trim_dac and bias_cgm
 bias_cgm is a constant-gm nfet beta multiplier (K = 4, 1 uA) that makes `vbias` and sources
@@ -70,3 +70,33 @@ slope and Rd the level. A 140 kHz RC filter feeds gates only. A start-up pfet fe
 until a mirror copy pulls its gate high. 2.7 to 5.2 uA; 1.1 V within -20.4 / +20.1 mV over the
 five corners, -40/85 C and 1.71/1.89 V, the rest being the resistor corner acting through the
 diode's current.
+
+## Layout of gm_cell
+`layout/gm_cell.tcl` (`make layout`, batch Magic) draws the unit from the kit's generated
+devices into `build/layout/gm_cell.gds`, 107.3 x 93.4 um. Cell b is drawn once (`gm_half`)
+and placed twice, mirrored about the vertical axis for cell a; what the two cells share
+(gm_ref, gm_casc) sits on the axis. Every device is one finger in its own guard ring; rows of
+like devices abut, so neighbouring rings coincide. From the top:
+
+- the accumulation capacitor of each cell (own n-well, on node x) above the mirror row;
+- the mirror row, pfet W=6.8 L=0.85: from the axis out, gm_ref's two devices, then each cell's
+  sense diode, mirror and three follower sources. The sense diodes of both cells and the
+  reference pair are common-centroid about the axis. The cascode row sits under it, each
+  cascode 0.7 um out from its mirror device so that the mirror's gate and drain lines pass;
+  the cascode gates share one metal-1 bar (vcascode);
+- a channel of metal-3 tracks (sense, out, y, vref), metal-2 lines down to it;
+- the pair row, lvt W=0.42 L=1: dummy, follower, pair (diode side, out side), follower,
+  dummy. Each side of the pair is a single 0.42 um finger, one copy of the trim core's
+  device, so the pair cannot be split common-centroid (ABBA) without changing the unit: it is
+  laid mirror-symmetric with the follower's two copies on either side, which are
+  common-centroid about the pair;
+- a channel (inputs, vcm, p, q, y, z), where the two cells' inputs cross on the axis;
+- the tail row: R and R1 side by side, the shunt, the steal and its two caps, bottoms aligned;
+- a channel to the op-amp (g, vtn, vref, sf, vdd, vss), and the op-amp (ota_miller, a
+  45.6 x 46.9 um subcell: its two MIMs at the bottom, the pairs above them).
+
+The sense filter resistor (0.35 um x 540 um, a 30-finger snake) sits beside the mirror rows in
+their n-well (its body on vdd) with both ends at the sense track's level. Between the op-amps,
+gm_ref's two trim-diode copies, gm_casc and its 10 x 10 um bypass MIM. Ports are labelled on
+metal in the top cell; vss is the only substrate tie (every p-tap ring and the dummies), every
+n-well is tied by metal (vdd, or node x for the accumulation capacitor).

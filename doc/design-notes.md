@@ -210,6 +210,43 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    gate on vcm, so that xm1 and xm2 see alike V_DS whatever vdd, made fc fall with the code at
    codes 11 to 12 at tt (`trim`, tt, scratch copy). The cause was not pursued.
 
+## gm_cell layout
+
+1. **Every resistor extracted as res_generic_po.** LVS found four res_generic_po in the
+   layout against four res_high_po in the schematic. The GDS lacked the precision-resistor
+   implant (86/20): Magic writes it only in the first GDS output of a session; the script had
+   run DRC and a first write before. Fix: the script writes the GDS once, last (`make layout`).
+2. **Contacts of abutted rings too close.** With a row of abutted devices each putting
+   contacts on its own ring side, the two rings' contacts at a shared corner broke the
+   contact spacing (42 errors in Magic's full rules). Fix: contacts on every other device's
+   ring; the rings coincide and carry the metal bar.
+3. **Devices of unlike height abutted.** Their rings overlap partly, which Magic refuses
+   between subcells. Fix: 0.57 um between the tail row's devices of unlike height.
+4. **A short cascode's gate contact under minimum metal-1 area.** The generator's 0.29 x 0.23 um
+   strip of a W=2 L=0.15 device is below 0.083 um2. Fix: the lower strip joins the vcascode
+   bar, the upper one gets a metal-1 patch.
+5. **The sense resistor's own ring too close to its body.** The generator's n-type ring (body on
+   vdd) stood under 0.525 um from the snake's ends. Fix: no ring of its own; the resistor sits in
+   the mirror rows' n-well, which an n-tap and the mirror rings tie to vdd.
+6. **Bench probes on the extracted cell.** `cell_thd` printed the foot node `xta.f`, which the
+   extraction names by position (an unlabelled net); `headroom` reads each device's V_DS and
+   V_dsat, and the extraction renumbers devices. Fix: `cell_thd` no longer prints the foot;
+   `headroom` builds the unit from its children for the device probes and runs the drawn cell
+   beside it, which reads the same sense and tail nodes (drawn_sense_diff_mv, about 0).
+7. **The drawn unit lags more.** Extracted, the unit lags 0.41 to 0.56 deg at 10 MHz over the
+   five corners against 0.23 to 0.40 on the schematic (`cell_thd`, five corners, with and
+   without `--schematic`). The sense net carries 8.0 fF of wiring (the extracted netlist);
+   10 fF more on each sense net adds 0.36 deg (a scratch copy of the `cell_thd` tt deck), so
+   the sense wiring costs about 0.29 deg. The trimmed gain rose by 0.13 to 0.26 dB and Q by
+   0.06 to 0.11 at the five corners (`trim`, five corners, with and without `--schematic`),
+   toward 0 dB and 4: the lag now offsets part of the nodes' loss. Kept.
+8. **Untrimmed fc 1.4 to 1.8 % lower.** The drawn unit adds 2.5 fF on each output and 5 to 6 fF
+   on each input to the integrating nodes; fc falls by that much at every code and corner, and
+   tt's search chose code 9 (10.32 MHz) where the schematic chose 8 (`trim`, five corners).
+9. **Sense track moved, not kept.** A vref track between the sense and out tracks, and the
+   mirror gates' vias moved 0.275 um off centre, left the sense net at 8.19 fF (8.03 before) and
+   failed DRC (the errors were not looked into): reverted.
+
 ## bpf
 
 1. **Centre frequency 13% low at mid-code.** With 2.9 pF MIMs per node, tt landed at code 11
