@@ -5,49 +5,36 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from olatune import procedure as proc  # noqa: E402
 from olatune import thd as thd_mod  # noqa: E402
 from olatune import trim as trim_mod  # noqa: E402
 
+LIBRARY = ("gm_cell", "cmfb", "bias_cgm", "trim_dac", "cm_ref")
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 SUPPLIES = (1.71, 1.8, 1.89)
-V_CM_IN = 1.1
+HOLD = ((-40.0, 1.71), (-40.0, 1.89), (85.0, 1.71), (85.0, 1.89))
+V_CM_IN = 1.1           # filter_fixture.spice's vcm_in
 V_CM_NODE = 1.1
-R_SRC = 500.0           # per leg: a 1 kOhm differential source
-C_LOAD = "50f"          # per side, beside the replica unit
 AMPLITUDES = (0.1, 0.25)  # V peak differential: the row, and F9's large input
-F_TARGET = 10.0         # MHz
+PERIODS_REC = 20          # whole periods at the end of filter_thd.sp's record
+F_TARGET = 10.0           # MHz
+F_LO, F_HI = 9.4, 10.6    # the centre-frequency row
 # search aim: the middle of the fc drift at a held code over -40/85 C and 1.71/1.89 V (F6)
 F_AIM = 10.25
-AC_START, AC_STOP = 3e6, 30e6
-PPD_SEARCH = 100        # points a decade: fc within 0.01% of a 400-point sweep
-PPD_FINE = 400
-NGSPICE_TIMEOUT = 1500  # s, one session; a time-out is a failure
-
-FIXTURE = """
-Vsp sp 0 dc {vcm} ac {acp} {sinp}
-Vsn sn 0 dc {vcm} ac {acn} 180 {sinn}
-Rsp sp inp {rsrc}
-Rsn sn inn {rsrc}
-Vdd vdd 0 dc {vdd} ac {acdd}
-Vd3 d3 0 dc {d3}
-Vd2 d2 0 dc {d2}
-Vd1 d1 0 dc {d1}
-Vd0 d0 0 dc {d0}
-XDUT inp inn outp outn vcmo vcmref vtn vbias d3 d2 d1 d0 vdd 0 bpf
-* next stage's replica, on its own supply so that the filter's current is the filter's alone
-XREP outp outn rop ron vcmo vtn vbias vddr 0 gm_cell
-Vddr vddr 0 dc {vdd}
-Vrop rop 0 dc {vcm}
-Vron ron 0 dc {vcm}
-Clp outp 0 {cload}
-Cln outn 0 {cload}
-"""
+# verify's guard band (F12): the held code's worst drift over -40/85 C and 1.71/1.89 V at
+# the five corners with the drawn unit (signoff run signoff/olatune.toml, trim.drift_pct),
+# and a tester 10 mV off at trim times fc_supply's worst 3.02 % over 90 mV (trim.supply_pct)
+DRIFT_LO_PCT, DRIFT_HI_PCT = -6.50, 1.08
+TESTER_MV = 10.0
+SUPPLY_PCT_PER_MV = 3.02 / 90.0
+NGSPICE_TIMEOUT = 1500    # s, one session; a time-out is a failure
 
 
 def env(name):
@@ -55,10 +42,6 @@ def env(name):
     if v is None:
         sys.exit(f"filter_bench: {name} is not set (run it through signoff)")
     return v
-
-
-def code_levels(code, vdd):
-    return {f"d{b}": (vdd if (code >> b) & 1 else 0.0) for b in range(4)}
 
 
 def header_text(temp, vdd, nominal=False):
@@ -73,23 +56,56 @@ def header_text(temp, vdd, nominal=False):
     return text
 
 
-def deck(title, temp, vdd, code, control, acp=0.5, acn=0.5, acdd=0.0, sinp="", sinn="",
-         extra="", bpf=None, nominal=False, klu=True):
-    fix = FIXTURE.format(vcm=V_CM_IN, acp=acp, acn=acn, sinp=sinp, sinn=sinn, rsrc=R_SRC,
-                         vdd=vdd, acdd=acdd, cload=C_LOAD, **code_levels(code, vdd))
-    if bpf:
-        fix = fix.replace(" vdd 0 bpf\n", f" vdd 0 {bpf[1]}\n")
-    return "\n".join([
-        title,
-        header_text(temp, vdd, nominal),
-        # KLU is a quarter faster here and gives the same sweeps; it breaks .noise
-        ".options klu" if klu else "",
-        f".include {env('SIGNOFF_NETLIST')}",
-        f".include {bpf[0] if bpf else os.path.join(ROOT, 'cells', 'bpf.spice')}",
-        fix, extra,
-        # the transient op runs long enough for the 50 kHz tail loops to settle (the
-        # default 10 us left every loop railed at ff, -40 C, 1.71 V)
-        ".control", "set num_threads=1", "optran 1 1 1 1u 500u 0", control, ".endc", ".end", ""])
+def _set_params(line, params, found):
+    def sub(m):
+        name = m.group(1).lower()
+        if name in params:
+            found.add(name)
+            return f"{m.group(1)}={params[name]}"
+        return m.group(0)
+    return re.sub(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", sub, line)
+
+
+def compose(deck, temp, vdd, params=None, sets=None, nominal=False, includes=None):
+    """A deck of benches/ with the run's header, netlist and parameters in place of its own.
+
+    The deck's kit library, library cells, .temp and vdd give way to the run's; params
+    replace `.param NAME=` values, sets replace control `set NAME = ` values, includes maps
+    an include path to another file."""
+    params = {k.lower(): v for k, v in (params or {}).items()}
+    sets = dict(sets or {})
+    includes = dict(includes or {})
+    lines = open(os.path.join(ROOT, "benches", deck)).read().splitlines()
+    out = [lines[0], header_text(temp, vdd, nominal), f".include {env('SIGNOFF_NETLIST')}"]
+    found = set()
+    for ln in lines[1:]:
+        low = ln.strip().lower()
+        m = re.match(r"\.include\s+(\S+)", ln.strip(), re.I)
+        if low.startswith(".lib ") or low.startswith(".temp"):
+            continue
+        if m:
+            path = m.group(1)
+            if os.path.splitext(os.path.basename(path))[0] in LIBRARY and path.startswith("cells/"):
+                continue
+            if path in includes:
+                found.add(path)
+                ln = f".include {includes[path]}"
+            elif not os.path.isabs(path):
+                ln = f".include {os.path.join(ROOT, path)}"
+        elif re.match(r"\.param\s+vdd\s*=", low):
+            continue
+        elif low.startswith(".param"):
+            ln = _set_params(ln, params, found)
+        else:
+            s = re.match(r"\s*set\s+(\w+)\s*=", ln)
+            if s and s.group(1) in sets:
+                found.add(s.group(1))
+                ln = f"set {s.group(1)} = {sets[s.group(1)]}"
+        out.append(ln)
+    missing = (set(params) | set(sets) | set(includes)) - found
+    if missing:
+        sys.exit(f"filter_bench: {deck} has no {', '.join(sorted(missing))} to set")
+    return "\n".join(out) + "\n"
 
 
 def run_ngspice(name, text):
@@ -117,6 +133,20 @@ def run_ngspice(name, text):
     return out
 
 
+def session(tag, deck, temp, vdd, outputs=(), **kw):
+    """One ngspice session of a deck; its records renamed TAG_NAME in the run folder."""
+    out = run_ngspice(tag, compose(deck, temp, vdd, **kw))
+    d = env("SIGNOFF_DIR")
+    paths = []
+    for name in outputs:
+        src, dst = os.path.join(d, name), os.path.join(d, f"{tag}_{name}")
+        if not os.path.exists(src):
+            sys.exit(f"filter_bench: session {tag} wrote no {name}")
+        os.replace(src, dst)
+        paths.append(dst)
+    return out, paths
+
+
 def read_cols(path):
     if not os.path.exists(path):
         sys.exit(f"filter_bench: {path} was not written by this run")
@@ -124,68 +154,6 @@ def read_cols(path):
     if a.size == 0:
         sys.exit(f"filter_bench: {path} is empty")
     return a
-
-
-def ac_figures(path):
-    """fc (peak of |H|, MHz), gain at fc (dB) and Q of a wrdata file of f, Re H, Im H."""
-    a = read_cols(path)
-    f, h = a[:, 0], np.hypot(a[:, 1], a[:, 2])
-    i = int(np.argmax(h))
-    if i == 0 or i == len(h) - 1:
-        raise ValueError(f"{os.path.basename(path)}: no peak inside {f[0]:.3g} to {f[-1]:.3g} Hz")
-    x, y = np.log(f[i - 1:i + 2]), 20 * np.log10(h[i - 1:i + 2])
-    c = np.polyfit(x, y, 2)
-    xp = -c[1] / (2 * c[0])
-    fc, gdb = math.exp(xp), np.polyval(c, xp)
-    hdb = 20 * np.log10(h)
-    lvl = gdb - 3.0103
-
-    def cross(idx, step):
-        for j in idx:
-            k = j + step
-            if (hdb[j] - lvl) * (hdb[k] - lvl) <= 0:
-                t = (lvl - hdb[j]) / (hdb[k] - hdb[j])
-                return math.exp(math.log(f[j]) + t * (math.log(f[k]) - math.log(f[j])))
-        raise ValueError(f"{os.path.basename(path)}: the -3 dB point lies outside the sweep")
-    f_hi = cross(range(i, len(f) - 1), 1)
-    f_lo = cross(range(i, 0, -1), -1)
-    return fc / 1e6, float(gdb), fc / (f_hi - f_lo)
-
-
-def ac_line(tag, ppd):
-    return (f"ac dec {ppd} {AC_START:g} {AC_STOP:g}\n"
-            "let hd = v(outp)-v(outn)\n"
-            f"wrdata {tag}.txt real(hd) imag(hd)")
-
-
-def search(nominal=False):
-    """fc at all 16 codes at 27 C and 1.8 V in one session; the pick of olatune.trim."""
-    tag = "nominal" if nominal else "search"
-    lines = ["set wr_singlescale"]
-    for code in range(16):
-        for b, v in code_levels(code, SEARCH_VDD).items():
-            lines.append(f"alter v{b} dc={v}")
-        lines.append(ac_line(f"{tag}_code{code}", PPD_SEARCH))
-    run_ngspice(tag, deck(f"* olatune {tag}", SEARCH_TEMP, SEARCH_VDD, 0, "\n".join(lines),
-                          nominal=nominal))
-    d = env("SIGNOFF_DIR")
-    fcs = [ac_figures(os.path.join(d, f"{tag}_code{c}.txt"))[0] for c in range(16)]
-    with open(os.path.join(d, f"{tag}_record.txt"), "w") as f:
-        f.write("# generated by benches/filter_bench.py: code, fc in MHz at 27 C and 1.8 V\n")
-        for code, fc in enumerate(fcs):
-            f.write(f"{code} {fc:.6f}\n")
-    pick = trim_mod.pick_code(list(range(16)), fcs, target=F_AIM)
-    pick["range_margin_pct"] = trim_mod.pick_code(list(range(16)), fcs,
-                                                  target=F_TARGET)["range_margin_pct"]
-    return pick, fcs
-
-
-def run_temp_vdd():
-    return float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
-
-
-def searched_code():
-    return (search()[0]["code"],) + run_temp_vdd()
 
 
 def emit(name, value):
@@ -201,74 +169,143 @@ def grab(text, name):
     return float(m[-1])
 
 
-def trimmed(code, temp, vdd, tag="trimmed", supplies=(), nominal=False):
-    """fc (MHz), gain (dB) and Q at the held code; with supplies, one sweep a supply."""
-    lines = ["set wr_singlescale", ac_line(tag, PPD_FINE)]
-    for k, v in enumerate(supplies):
-        lines += [f"alter vdd dc={v}", f"alter vddr dc={v}"]
-        lines += [f"alter v{b} dc={lv}" for b, lv in code_levels(code, v).items()]
-        lines.append(ac_line(f"{tag}_vdd{k}", PPD_FINE))
-    run_ngspice(tag, deck(f"* olatune {tag}", temp, vdd, code, "\n".join(lines),
-                          nominal=nominal))
-    d = env("SIGNOFF_DIR")
-    main = ac_figures(os.path.join(d, f"{tag}.txt"))
-    per_vdd = [ac_figures(os.path.join(d, f"{tag}_vdd{k}.txt")) for k in range(len(supplies))]
-    return main, per_vdd
+def response(tag, code, temp, vdd, ppd=400, nominal=False):
+    """fc (MHz), gain at fc (dB) and Q of the filter at a code, from filter_ac.sp."""
+    _, (path,) = session(tag, "filter_ac.sp", temp, vdd, outputs=("filter_ac.txt",),
+                         params={"code": code}, sets={"ppd": ppd}, nominal=nominal)
+    return proc.fc_from_ac(*proc.read_ac(path))
+
+
+def window():
+    return proc.guard_window(F_LO, F_HI, DRIFT_LO_PCT, DRIFT_HI_PCT, TESTER_MV,
+                             SUPPLY_PCT_PER_MV)
+
+
+def trim(nominal=False, measure=None):
+    """The production procedure at 27 C and 1.8 V: search, verify; its record in the run folder."""
+    tag = "nominal" if nominal else "sar"
+    if measure is None:
+        def measure(code):
+            return response(f"{tag}_code{code}", code, SEARCH_TEMP, SEARCH_VDD, ppd=100,
+                            nominal=nominal)["fc_mhz"]
+    r = proc.trim_die(measure, F_AIM, window(), rising=True)
+    with open(os.path.join(env("SIGNOFF_DIR"), f"{tag}_record.txt"), "w") as f:
+        f.write("# generated by benches/filter_bench.py: measurements of the trim search, "
+                "code and fc in MHz at 27 C and 1.8 V, in the order made\n")
+        for code, fc in r["measured"].items():
+            f.write(f"{code} {fc:.6f}\n")
+    return r
+
+
+def run_temp_vdd():
+    return float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
+
+
+def searched_code():
+    return (trim()["code"],) + run_temp_vdd()
+
+
+def corner_own_point():
+    """True when this run sits at its corner's own temperature and supply (not an `at` point)."""
+    lim = tomllib.load(open(os.path.join(ROOT, "signoff", "olatune.limits.toml"), "rb"))
+    name = env("SIGNOFF_CORNER")
+    for c in lim.get("corner", []):
+        if c["name"] == name:
+            temp, vdd = run_temp_vdd()
+            return abs(c["temp"] - temp) < 1e-6 and abs(c["vdd"] - vdd) < 1e-6
+    sys.exit(f"filter_bench: corner {name} is not in the limits file")
+
+
+def all_codes():
+    """fc at every code at 27 C and 1.8 V in one session (the untrimmed spread)."""
+    _, paths = session("codes", "filter_codes.sp", SEARCH_TEMP, SEARCH_VDD,
+                       outputs=[f"filter_code{c}.txt" for c in range(16)])
+    fcs = [proc.fc_from_ac(*proc.read_ac(p))["fc_mhz"] for p in paths]
+    with open(os.path.join(env("SIGNOFF_DIR"), "codes_record.txt"), "w") as f:
+        f.write("# generated by benches/filter_bench.py: code, fc in MHz at 27 C and 1.8 V\n")
+        for code, fc in enumerate(fcs):
+            f.write(f"{code} {fc:.6f}\n")
+    return fcs
 
 
 def mode_trim():
-    pick, fcs = search()
-    code = pick["code"]
+    fcs = all_codes()
+    pick = trim_mod.pick_code(list(range(16)), fcs, target=F_AIM)
+    margin = trim_mod.pick_code(list(range(16)), fcs, target=F_TARGET)["range_margin_pct"]
+    # the procedure, served from the same sweep as a tester would serve it
+    r = trim(measure=lambda c: fcs[c])
+    code = r["code"]
     temp, vdd = run_temp_vdd()
-    (fc, gdb, q), per_vdd = trimmed(code, temp, vdd, supplies=SUPPLIES)
+    per_vdd = {v: response(f"held_vdd{int(round(v * 100))}", code, temp, v) for v in SUPPLIES}
+    run = per_vdd[vdd] if vdd in per_vdd else response("held", code, temp, vdd)
     for c, f in enumerate(fcs):
         emit(f"fc_code{c}_mhz", f)
     emit("code", code)
+    emit("code_nearest", pick["code"])
+    emit("sar_measurements", r["n_measurements"])
+    emit("verified", 1 if r["verified"] else 0)
+    emit("verify_margin_pct", r["margin_pct"])
+    emit("window_lo_mhz", r["window"][0])
+    emit("window_hi_mhz", r["window"][1])
     emit("step_pct", pick["step_pct"])
-    emit("range_margin_pct", pick["range_margin_pct"])
+    emit("range_margin_pct", margin)
     emit("span", max(fcs[0], fcs[-1]) / min(fcs[0], fcs[-1]))
-    emit("fc_mhz", fc)
-    emit("gain_db", gdb)
-    emit("q", q)
-    emit("drift_pct", (fc / fcs[code] - 1.0) * 100.0)
-    mid = per_vdd[SUPPLIES.index(1.8)][0]
-    for v, r in zip(SUPPLIES, per_vdd):
-        emit(f"fc_{int(round(v * 100))}_mhz", r[0])
-    emit("supply_pct", max(abs(r[0] / mid - 1.0) for r in per_vdd) * 100.0)
+    emit("fc_trim_mhz", fcs[code])
+    emit("fc_mhz", run["fc_mhz"])
+    emit("gain_db", run["gain_db"])
+    emit("q", run["q"])
+    emit("drift_pct", (run["fc_mhz"] / fcs[code] - 1.0) * 100.0)
+    mid = per_vdd[1.8]["fc_mhz"]
+    for v in SUPPLIES:
+        emit(f"fc_{int(round(v * 100))}_mhz", per_vdd[v]["fc_mhz"])
+    emit("supply_pct", max(abs(per_vdd[v]["fc_mhz"] / mid - 1.0) for v in SUPPLIES) * 100.0)
+    if corner_own_point():
+        # the procedure's report of the held code: fc at the four extremes
+        held = {(t, v): response(f"hold_{int(t)}_{int(round(v * 100))}", code, t, v)["fc_mhz"]
+                for t, v in HOLD}
+        rep = proc.hold_report(code, fcs[code], held)
+        for (t, v), d in rep["drift_pct"].items():
+            emit(f"hold_{'m' if t < 0 else ''}{abs(int(t))}c_{int(round(v * 100))}_pct", d)
+        emit("hold_drift_lo_pct", rep["drift_lo_pct"])
+        emit("hold_drift_hi_pct", rep["drift_hi_pct"])
+
+
+def thd_records(code, temp, vdd, fc_mhz, amplitudes=AMPLITUDES):
+    res = {}
+    for amp in amplitudes:
+        tag = f"thd_{int(round(amp * 1e3))}mv"
+        _, (path,) = session(tag, "filter_thd.sp", temp, vdd, outputs=("filter_thd.txt",),
+                             params={"code": code, "amp": amp, "fin": f"{fc_mhz * 1e6:.6g}"})
+        a = read_cols(path)
+        res[amp] = thd_mod.thd_from_record(a[:, 0], a[:, 1], fc_mhz * 1e6, PERIODS_REC)
+    return res
+
+
+def transistor_thd(amplitudes=AMPLITUDES):
+    """The trimmed transistor filter driven at fc: its code, fc and one record a level."""
+    code, temp, vdd = searched_code()
+    fc = response("trimmed", code, temp, vdd)["fc_mhz"]
+    res = {"code": code, "fc_mhz": fc}
+    res.update(thd_records(code, temp, vdd, fc, amplitudes))
+    return res
 
 
 def mode_thd():
-    code, temp, vdd = searched_code()
-    fc = trimmed(code, temp, vdd)[0][0] * 1e6
-    periods_settle, periods_rec, ppp = 15, 20, 100
-    tper = 1.0 / fc
-    tstop = (periods_settle + periods_rec) * tper
-    tran = f"tran {tper / ppp:.4g} {tstop:.6g} 0 {tper / ppp:.4g}"
-    # at the default reltol the harmonics of a -50 dBc record read about 0.4 dB off
-    ctl = ["option reltol=1e-5", "set wr_singlescale"]
-    for k, amp in enumerate(AMPLITUDES):
-        ctl += [f"alter @vsp[sin] = [ {V_CM_IN} {amp / 2} {fc:.6g} ]",
-                f"alter @vsn[sin] = [ {V_CM_IN} {-amp / 2} {fc:.6g} ]",
-                tran, f"wrdata thd_out{k}.txt v(outp)-v(outn)"]
-    sin0 = f"sin({V_CM_IN} 0 {fc:.6g})"
-    run_ngspice("thd", deck("* olatune thd at fc", temp, vdd, code, "\n".join(ctl),
-                            sinp=sin0, sinn=sin0))
-    emit("code", code)
-    emit("fc_mhz", fc / 1e6)
-    for k, amp in enumerate(AMPLITUDES):
-        a = read_cols(os.path.join(env("SIGNOFF_DIR"), f"thd_out{k}.txt"))
-        r = thd_mod.thd_from_record(a[:, 0], a[:, 1], fc, periods_rec)
+    res = transistor_thd()
+    emit("code", res["code"])
+    emit("fc_mhz", res["fc_mhz"])
+    for amp in AMPLITUDES:
+        r = res[amp]
         mv = int(round(amp * 1e3))
         emit(f"out_peak_{mv}mv_mv", r["fund"] * 1e3)
         emit(f"hd3_{mv}mv_dbc", r["hd3_dbc"])
         emit(f"thd_{mv}mv_dbc", r["thd_dbc"])
 
 
-def cmfb_with_probe():
+def cmfb_with_probe(netlist_text):
     """cmfb with its gates on `vcm` moved to `vcm_k` and a probe between the two."""
-    lines = open(env("SIGNOFF_NETLIST")).read().splitlines()
     out, inside, moved = [], False, 0
-    for ln in lines:
+    for ln in netlist_text.splitlines():
         low = ln.strip().lower()
         if low.startswith(".subckt cmfb "):
             inside = True
@@ -290,57 +327,30 @@ def cmfb_with_probe():
     return "\n".join(out) + "\n"
 
 
-def bpf_with_cm_probes():
+def bpf_with_cm_probes(cmfb_text):
+    """bpf whose two CMFBs carry a probe; the subcircuit keeps bpf's name and pins."""
     text = open(os.path.join(ROOT, "cells", "bpf.spice")).read()
-    text = text.replace(".subckt bpf ", ".subckt bpf_cmprobe ", 1)
-    text = text.replace(".ends bpf", ".ends bpf_cmprobe", 1)
     for inst in ("xcmbp ", "xcmlp "):
         m = re.search(rf"(?mi)^{inst}.* cmfb\s*$", text)
         if not m:
             sys.exit(f"filter_bench: bpf.spice has no single CMFB line '{inst.strip()}'")
         text = text[:m.start()] + m.group(0).rstrip()[:-4] + "cmfb_cmprobe" + text[m.end():]
-    return cmfb_with_probe() + text
+    return ("* generated by benches/filter_bench.py: bpf with a probe in each cmfb\n"
+            + cmfb_with_probe(cmfb_text) + text)
 
 
-def cm_loop_lines(grp, inst, vcm_node, plot):
-    """Middlebrook's double injection at the probe: T = (Tv Ti - 1)/(Tv + Ti + 2)."""
-    src = f"xdut.{inst}"
-    return "\n".join([
-        f"alter @v.{src}.vzcm[acmag]=1", f"alter @i.{src}.izcm[acmag]=0",
-        "ac dec 40 10k 1g",
-        f"let tv_{grp} = -v({vcm_node})/v({src}.vcm_k)",
-        f"alter @v.{src}.vzcm[acmag]=0", f"alter @i.{src}.izcm[acmag]=1",
-        "ac dec 40 10k 1g",
-        f"let ik = -i(v.{src}.vzcm)",
-        "let ii = 1 - ik",
-        "let ti = ii/ik",
-        f"let tt = ({plot}.tv_{grp}*ti - 1)/({plot}.tv_{grp} + ti + 2)",
-        f"alter @i.{src}.izcm[acmag]=0",
-        f"let tm_{grp} = mag(tt)",
-        f"let tp_{grp} = 180*cph(tt)/pi",
-        f"wrdata cmloop_{grp}.txt tm_{grp} tp_{grp}",
-    ])
-
-
-def cm_loops(code, temp, vdd, acp=0.5, acn=0.5):
+def cm_loops(code, temp, vdd):
     """Node CMs at the operating point and each CM loop's margin, unity gain and DC gain."""
     d = env("SIGNOFF_DIR")
     probed = os.path.join(d, "bpf_cmprobe.spice")
     with open(probed, "w") as f:
-        f.write(bpf_with_cm_probes())
-    ctl = ["set wr_singlescale", "op",
-           "echo \"vcmo_raw = $&v(vcmo)\"",
-           "let cmbp = (v(outp)+v(outn))/2", "echo \"cmbp_raw = $&cmbp\"",
-           "let cmlp = (v(xdut.lpp)+v(xdut.lpn))/2", "echo \"cmlp_raw = $&cmlp\"",
-           "echo \"vcmlp_raw = $&v(xdut.vcm_lp)\"",
-           # plots: op1, ac1/ac2 for the BP pair, ac3/ac4 for the LP pair
-           cm_loop_lines("bp", "xcmbp", "vcmo", "ac1"),
-           cm_loop_lines("lp", "xcmlp", "xdut.vcm_lp", "ac3")]
-    out = run_ngspice("cmloop", deck("* olatune cm loops", temp, vdd, code, "\n".join(ctl),
-                                     acp=acp, acn=acn, bpf=(probed, "bpf_cmprobe")))
+        f.write(bpf_with_cm_probes(open(env("SIGNOFF_NETLIST")).read()))
+    out, paths = session("cmloop", "filter_cmloop.sp", temp, vdd,
+                         outputs=("filter_cmloop_bp.txt", "filter_cmloop_lp.txt"),
+                         params={"code": code}, includes={"build/bpf_cmprobe.spice": probed})
     loops = {}
-    for grp in ("bp", "lp"):
-        a = read_cols(os.path.join(d, f"cmloop_{grp}.txt"))
+    for grp, path in zip(("bp", "lp"), paths):
+        a = read_cols(path)
         f, tm, tp = a[:, 0], a[:, 1], a[:, 3] if a.shape[1] > 3 else a[:, 2]
         k = np.where((tm[:-1] >= 1) & (tm[1:] < 1))[0]
         if len(k) == 0:
@@ -350,35 +360,33 @@ def cm_loops(code, temp, vdd, acp=0.5, acn=0.5):
         ugf = math.exp(math.log(f[j]) + t * (math.log(f[j + 1]) - math.log(f[j])))
         ph = tp[j] + t * (tp[j + 1] - tp[j])
         loops[grp] = (180.0 + ph, ugf, 20 * math.log10(tm[0]))
-    cm = {"bp": grab(out, "cmbp_raw"), "lp": grab(out, "cmlp_raw")}
-    vcm_err = max(abs(grab(out, "vcmo_raw") - cm["bp"]), abs(grab(out, "vcmlp_raw") - cm["lp"]))
+    cm = {"bp": grab(out, "cmbp"), "lp": grab(out, "cmlp")}
+    vcm_err = max(abs(grab(out, "vcmo") - cm["bp"]), abs(grab(out, "vcmlp") - cm["lp"]))
     return cm, vcm_err, loops
+
+
+def operating_cms(code, temp, vdd):
+    """Common modes of the input, BP and LP node pairs at the trimmed operating point (V)."""
+    cm, _, _ = cm_loops(code, temp, vdd)
+    return {"in": V_CM_IN, "bp": cm["bp"], "lp": cm["lp"]}
 
 
 def mode_psrr():
     code, temp, vdd = searched_code()
-    (fc, gdb, _), _ = trimmed(code, temp, vdd)
-    fcz = fc * 1e6
-    ctl = "\n".join([
-        f"ac lin 1 {fcz:.6g} {fcz:.6g}",
-        "let adm = mag(v(outp)-v(outn))",
-        "alter vsp acmag=0", "alter vsn acmag=0", "alter vdd acmag=1",
-        f"ac lin 1 {fcz:.6g} {fcz:.6g}",
-        "let aps = mag(v(outp)-v(outn))",
-        "echo \"adm_raw = $&ac1.adm\"",
-        "echo \"aps_raw = $&aps\""])
-    out = run_ngspice("psrr", deck("* olatune differential psrr at fc", temp, vdd, code, ctl))
-    adm, aps = grab(out, "adm_raw"), grab(out, "aps_raw")
+    r = response("trimmed", code, temp, vdd)
+    out, _ = session("psrr", "filter_psrr.sp", temp, vdd, params={"code": code},
+                     sets={"fhz": f"{r['fc_mhz'] * 1e6:.6g}"})
+    adm, aps = grab(out, "adm"), grab(out, "aps")
     # the same die without mismatch: its code and gain are the nominal ones (F13)
-    npick, _ = search(nominal=True)
-    (_, ngdb, _), _ = trimmed(npick["code"], temp, vdd, tag="nominal_trimmed", nominal=True)
+    ncode = trim(nominal=True)["code"]
+    nr = response("nominal_trimmed", ncode, temp, vdd, nominal=True)
     _, _, loops = cm_loops(code, temp, vdd)
     emit("code", code)
-    emit("code_nominal", npick["code"])
-    emit("code_dev", abs(code - npick["code"]))
-    emit("gain_db", gdb)
-    emit("gain_nominal_db", ngdb)
-    emit("gain_dev_db", abs(gdb - ngdb))
+    emit("code_nominal", ncode)
+    emit("code_dev", abs(code - ncode))
+    emit("gain_db", r["gain_db"])
+    emit("gain_nominal_db", nr["gain_db"])
+    emit("gain_dev_db", abs(r["gain_db"] - nr["gain_db"]))
     emit("cm_pm_deg", min(loops["bp"][0], loops["lp"][0]))
     emit("adm_db", 20 * math.log10(adm))
     emit("psrr_db", 20 * math.log10(adm / max(aps, 1e-30)))
@@ -386,38 +394,16 @@ def mode_psrr():
 
 def mode_noise():
     code, temp, vdd = searched_code()
-    ctl = "\n".join([
-        "noise v(outp,outn) vsp dec 40 1meg 100meg",
-        "setplot noise2",
-        "echo \"onoise_raw = $&onoise_total\""])
-    out = run_ngspice("noise", deck("* olatune output noise 1 to 100 MHz", temp, vdd, code, ctl,
-                                    klu=False))
+    out, _ = session("noise", "filter_noise.sp", temp, vdd, params={"code": code})
     emit("code", code)
-    emit("vn_out_uv", grab(out, "onoise_raw") * 1e6)
+    emit("vn_out_uv", grab(out, "onoise") * 1e6)
 
 
 def mode_power():
     code, temp, vdd = searched_code()
-    # copies on their own supplies, biased from the trimmed filter's nets: one unit, one CMFB,
-    # one bias with its DAC at the same code
-    extra = "\n".join([
-        "Vcmh cmh 0 dc 1.1",
-        f"Vddu vddu 0 dc {vdd}", "Xpu cmh cmh cmh cmh cmh vtn vbias vddu 0 gm_cell",
-        f"Vddc vddc 0 dc {vdd}", "Xpc cmh cmh pcv vcmref vbias vddc 0 cmfb",
-        f"Vddb vddb 0 dc {vdd}", "Xpb pvb piref vddb 0 bias_cgm",
-        "Xpd d3 d2 d1 d0 piref pvt vddb 0 trim_dac", "Xpr pvcmr pvb vddb 0 cm_ref"])
-    # idle current from a transient: a failed operating point would silently become one
-    ctl = "\n".join([
-        "tran 5n 3u 0 5n",
-        "meas tran iavg avg i(vdd) from=2u to=3u",
-        "meas tran iu avg i(vddu) from=2u to=3u",
-        "meas tran ic avg i(vddc) from=2u to=3u",
-        "meas tran ib avg i(vddb) from=2u to=3u",
-        "echo \"iavg_raw = $&iavg\"", "echo \"iu_raw = $&iu\"",
-        "echo \"ic_raw = $&ic\"", "echo \"ib_raw = $&ib\""])
-    out = run_ngspice("power", deck("* olatune supply power", temp, vdd, code, ctl, extra=extra))
-    i_tot = -grab(out, "iavg_raw")
-    iu, ic, ib = (-grab(out, k) for k in ("iu_raw", "ic_raw", "ib_raw"))
+    out, _ = session("power", "filter_power.sp", temp, vdd, params={"code": code})
+    i_tot = -grab(out, "iavg")
+    iu, ic, ib = (-grab(out, k) for k in ("iu", "ic", "ib"))
     emit("code", code)
     emit("i_total_ua", i_tot * 1e6)
     emit("i_unit_ua", iu * 1e6)
@@ -440,32 +426,20 @@ def mode_cmfb():
         emit(f"cm_ugf_{grp}_mhz", loops[grp][1] / 1e6)
         emit(f"cm_dc_gain_{grp}_db", loops[grp][2])
     emit("cm_pm_deg", min(loops["bp"][0], loops["lp"][0]))
-    emit("load_ratio", load_ratio(temp, vdd, code))
+    out, _ = session("loading", "filter_loading.sp", temp, vdd, params={"code": code})
+    emit("gm3_us", grab(out, "gm3") * 1e6)
+    emit("load_ratio", grab(out, "load_ratio"))
 
 
-def load_ratio(temp, vdd, code):
-    """Real part of one CMFB's admittance at a node, over Gm3 (one unit, 2 g_d), at 1 MHz."""
-    extra = "\n".join([
-        "Vlp lp 0 dc 1.1 ac 0.5", "Vln ln 0 dc 1.1 ac 0.5 180",
-        "Xcml lp ln vcml vcmref vbias vdd 0 cmfb",
-        "Vup up 0 dc 1.1 ac 0.5", "Vun un 0 dc 1.1 ac 0.5 180",
-        "Vuop uop 0 dc 1.1", "Vuon uon 0 dc 1.1",
-        "Xunit up un uop uon vcmo vtn vbias vdd 0 gm_cell"])
-    ctl = "\n".join([
-        "ac lin 1 1meg 1meg",
-        "let gnode = abs(real(i(vlp)))/0.5",
-        "let gm3 = 2*mag(i(vuop))",
-        "let lr = gnode/gm3",
-        "echo \"lr_raw = $&lr\"",
-        "echo \"gm3_raw = $&gm3\""])
-    out = run_ngspice("loading", deck("* olatune cmfb loading", temp, vdd, code, ctl,
-                                      acp=0, acn=0, extra=extra))
-    emit("gm3_us", grab(out, "gm3_raw") * 1e6)
-    return grab(out, "lr_raw")
+def mode_probe():
+    """build/bpf_cmprobe.spice from the schematic cmfb, for filter_cmloop.sp run by hand."""
+    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "bpf_cmprobe.spice"), "w") as f:
+        f.write(bpf_with_cm_probes(open(os.path.join(ROOT, "cells", "cmfb.spice")).read()))
 
 
 MODES = {"trim": mode_trim, "cmfb": mode_cmfb, "thd": mode_thd, "psrr": mode_psrr,
-         "noise": mode_noise, "power": mode_power}
+         "noise": mode_noise, "power": mode_power, "probe": mode_probe}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in MODES:

@@ -304,3 +304,15 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    400 us) both settle with the loops regulating; neither reaches the railed point. Fix: the
    filter benches run the transient op for 500 us (`optran`), long enough for the 50 kHz
    loops: 9.97 MHz there (`trim`, fast_hot).
+5. **THD read 5 dB high from a record that had not settled.** The THD bench recorded 20
+   periods after 15 (3.39 us of transient): 100 mV at tt read -69.5 dBc with HD2 at -75 dBc.
+   One 24 us run read the same 20-period window sliding to its end: HD3 -71.5 dBc ending at
+   3.39 us, -77.2 at 3.65, -74.6 at 7 and -74.48 from 10 us on, with HD2 falling to -104 dBc
+   by 7 us (scratch copy of the `thd` deck, tt). The start transient of the slow loops is in
+   the record until then. Fix: `filter_thd.sp` runs 9.2 us and analyses its last 20 periods;
+   100 mV at tt reads -74.5 dBc. The unit alone settles at once: `cell_thd` with 10 us
+   records gave improvement_db 10.47 and im3_improvement_db 10.51 against 10.40 and 10.44
+   at 2.2 and 2.5 us (tt), so it keeps its short records.
+6. **The all-codes deck cost two minutes.** A loop of `alterparam code` and `reset` re-reads
+   the kit's models at every code (125 s for 16 codes by hand at tt, against 38 s). Fix:
+   `filter_codes.sp` alters the four code sources at the search's 1.8 V levels.
