@@ -3,7 +3,7 @@ CONFIG  := signoff/olatune.toml
 CONFIGS := signoff/olatune.toml signoff/gm_cell.toml
 PYTHON  ?= python3
 
-.PHONY: setup layout filter pytest signoff test plots clean
+.PHONY: setup layout model filter pytest signoff test datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -15,6 +15,12 @@ build/layout/gm_cell.gds: layout/gm_cell.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_cell.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s $@ || (echo "no GDS written"; exit 1)
 
+model: build/model/gm_unit.osdi
+
+build/model/gm_unit.osdi: model/gm_unit.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
+
 filter: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt
@@ -23,7 +29,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; OPEN (exit 0) has every miss on signoff/pending
-signoff: layout
+signoff: layout model
 	@mkdir -p build
 	@echo "== signoff/pending (open items) =="; cat signoff/pending; echo
 	@fail=0; for cfg in $(CONFIGS); do \
@@ -38,8 +44,8 @@ signoff: layout
 
 test: pytest layout signoff
 
-plots:
-	$(PYTHON) scripts/plots.py
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

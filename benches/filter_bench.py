@@ -314,13 +314,21 @@ def cmfb_with_probe(netlist_text):
         if not inside:
             continue
         if low.startswith(".ends"):
-            out += ["Vzcm vcm_k vcm dc 0 ac 0", "Izcm 0 vcm dc 0 ac 0", ".ends cmfb_cmprobe"]
+            out += ["Vzcm vcm_k vcm dc 0 ac 0", "Izcm 0 vcm dc 0 ac 0",
+                    "Vyp p p_k dc 0", "Vyn n n_k dc 0", ".ends cmfb_cmprobe"]
             break
         tok = ln.split()
         if low[:1] in ("x", "m") and "fet" in low and len(tok) > 2 and tok[2].lower() == "vcm":
             tok[2] = "vcm_k"
-            ln = " ".join(tok)
             moved += 1
+        # the node pins through ammeters: the block's admittance on each node
+        for k in range(1, len(tok)):
+            if tok[k].lower().startswith("sky130") or "=" in tok[k]:
+                break
+            if tok[k].lower() in ("p", "n"):
+                tok[k] = tok[k].lower() + "_k"
+        if low[:1] in ("x", "m", "r", "c"):
+            ln = " ".join(tok)
         out.append(ln)
     if moved == 0:
         sys.exit("filter_bench: no MOS gate on vcm found in cmfb: the CM loop cannot be probed")
@@ -339,15 +347,16 @@ def bpf_with_cm_probes(cmfb_text):
             + cmfb_with_probe(cmfb_text) + text)
 
 
-def cm_loops(code, temp, vdd):
-    """Node CMs at the operating point and each CM loop's margin, unity gain and DC gain."""
+def cm_loops(code, temp, vdd, fc_mhz=None):
+    """Node CMs, each CM loop's margin, unity gain and DC gain, and each CMFB's load at fc."""
     d = env("SIGNOFF_DIR")
     probed = os.path.join(d, "bpf_cmprobe.spice")
     with open(probed, "w") as f:
         f.write(bpf_with_cm_probes(open(env("SIGNOFF_NETLIST")).read()))
     out, paths = session("cmloop", "filter_cmloop.sp", temp, vdd,
                          outputs=("filter_cmloop_bp.txt", "filter_cmloop_lp.txt"),
-                         params={"code": code}, includes={"build/bpf_cmprobe.spice": probed})
+                         params={"code": code}, includes={"build/bpf_cmprobe.spice": probed},
+                         sets={"fhz": f"{fc_mhz * 1e6:.6g}"} if fc_mhz else None)
     loops = {}
     for grp, path in zip(("bp", "lp"), paths):
         a = read_cols(path)
@@ -361,14 +370,18 @@ def cm_loops(code, temp, vdd):
         ph = tp[j] + t * (tp[j + 1] - tp[j])
         loops[grp] = (180.0 + ph, ugf, 20 * math.log10(tm[0]))
     cm = {"bp": grab(out, "cmbp"), "lp": grab(out, "cmlp")}
+    for grp in ("bp", "lp"):
+        cm[f"gl_{grp}"] = grab(out, f"gl_{grp}")
+        cm[f"cl_{grp}"] = grab(out, f"cl_{grp}")
     vcm_err = max(abs(grab(out, "vcmo") - cm["bp"]), abs(grab(out, "vcmlp") - cm["lp"]))
     return cm, vcm_err, loops
 
 
-def operating_cms(code, temp, vdd):
-    """Common modes of the input, BP and LP node pairs at the trimmed operating point (V)."""
-    cm, _, _ = cm_loops(code, temp, vdd)
-    return {"in": V_CM_IN, "bp": cm["bp"], "lp": cm["lp"]}
+def operating_cms(code, temp, vdd, fc_mhz=None):
+    """Common modes of the input, BP and LP node pairs at the trimmed operating point (V), and
+    each pair's CMFB load a side (gl_*, S; cl_*, F) at fc."""
+    cm, _, _ = cm_loops(code, temp, vdd, fc_mhz)
+    return dict(cm, **{"in": V_CM_IN})
 
 
 def mode_psrr():

@@ -26,6 +26,19 @@ echo "vcmo = $&vcmo_op"
 echo "cmbp = $&cmbp"
 echo "cmlp = $&cmlp"
 echo "vcmlp = $&vcmlp_op"
+* each cmfb's load a side at fc under the differential drive, through its pin ammeters
+set fhz = 10meg
+ac lin 1 $fhz $fhz
+let ybp = i(v.xdut.xcmbp.vyp)/v(outp)
+let ylp = i(v.xdut.xcmlp.vyp)/v(xdut.lpp)
+let gl_bp = real(ybp)
+let cl_bp = imag(ybp)/(2*pi*real(frequency))
+let gl_lp = real(ylp)
+let cl_lp = imag(ylp)/(2*pi*real(frequency))
+echo "gl_bp = $&gl_bp"
+echo "cl_bp = $&cl_bp"
+echo "gl_lp = $&gl_lp"
+echo "cl_lp = $&cl_lp"
 * middlebrook's double injection at each probe: t = (tv ti - 1)/(tv + ti + 2)
 alter @v.xdut.xcmbp.vzcm[acmag]=1
 alter @i.xdut.xcmbp.izcm[acmag]=0
@@ -36,7 +49,7 @@ alter @i.xdut.xcmbp.izcm[acmag]=1
 ac dec 40 10k 1g
 let ik = -i(v.xdut.xcmbp.vzcm)
 let ti = (1 - ik)/ik
-let tt = (ac1.tv_bp*ti - 1)/(ac1.tv_bp + ti + 2)
+let tt = (ac2.tv_bp*ti - 1)/(ac2.tv_bp + ti + 2)
 alter @i.xdut.xcmbp.izcm[acmag]=0
 let tm_bp = mag(tt)
 let tp_bp = 180*cph(tt)/pi
@@ -50,7 +63,7 @@ alter @i.xdut.xcmlp.izcm[acmag]=1
 ac dec 40 10k 1g
 let ik = -i(v.xdut.xcmlp.vzcm)
 let ti = (1 - ik)/ik
-let tt = (ac3.tv_lp*ti - 1)/(ac3.tv_lp + ti + 2)
+let tt = (ac4.tv_lp*ti - 1)/(ac4.tv_lp + ti + 2)
 alter @i.xdut.xcmlp.izcm[acmag]=0
 let tm_lp = mag(tt)
 let tp_lp = 180*cph(tt)/pi

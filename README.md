@@ -143,32 +143,67 @@ which lowers fc at every code.
 
 ## Use
 
-Set-up, then the main job (the filter at typical: trim search, trimmed response, THD):
+Set-up, then the main job (the filter at typical: the trim procedure, the trimmed response,
+THD):
 
     make setup
     make filter
 
-The layout (batch Magic; GDS, .mag files and the log go to `build/` only):
+The layout (batch Magic; GDS, .mag files and the log go to `build/` only) and the model
+(OpenVAF; `build/model/gm_unit.osdi`):
 
     make layout
+    make model
 
-The test command (pytest, the layout, then the whole sign-off of the filter and of the drawn
-unit alone, which prints the pending list, each run's time and verdict):
+The test command (pytest, the layout, the model, then the whole sign-off of the filter and of
+the drawn unit alone, which prints the pending list, each run's time and verdict):
 
     make test
 
 `.ci/run` installs what the project uses and runs `make test`. While designing, one bench at
-one corner: `signoff sim signoff/olatune.toml BENCH --corner tt`. `make plots` remakes the PNG
-plots in `doc/plots/` from the run folders of `signoff sim signoff/olatune.toml trim --corner
-tt,slow_cold,fast_hot,slow_lowrc,fast_highrc` and `signoff sim signoff/olatune.toml thd --corner
-tt`; `python3 scripts/layout_png.py` the layout's PNG from `build/layout/gm_cell.gds`.
+one corner: `signoff sim signoff/olatune.toml BENCH --corner tt`.
+
+Every filter bench is a plain ngspice deck, `benches/filter_*.sp`, that runs by hand from the
+project's root on the schematic at tt, 27 C and 1.8 V, with the code in its `.param code`
+line (another process corner: the `.lib` line's section; another temperature or supply: `.temp`
+and `.param vdd`):
+
+    ngspice benches/filter_ac.sp        response at one code (filter_ac.txt)
+    ngspice benches/filter_codes.sp     response at every code (filter_code0.txt ...)
+    ngspice benches/filter_thd.sp       9.2 us at fc, .param amp and fin (filter_thd.txt)
+    ngspice benches/filter_psrr.sp      differential and supply gain at fc (set fhz)
+    ngspice benches/filter_noise.sp     output noise, 1 to 100 MHz
+    ngspice benches/filter_power.sp     supply currents from a transient
+    ngspice benches/filter_loading.sp   CMFB loading of a node over Gm3
+    ngspice benches/filter_cmloop.sp    CM loop gains (first: python3 benches/filter_bench.py probe)
+
+They share one fixture, `benches/filter_fixture.spice`: the code pins from `.param code`, the
+1 kOhm differential source at 1.1 V, the next stage's replica unit and 50 fF a side. The
+command benches (`benches/filter_bench.py`, run by signoff) put the run's corner, mismatch
+sample and netlists in place of the deck's own models and cells, run the production trim
+procedure for the code, and keep only the search, the FFT and the figures.
+
+The production trim procedure is `olatune/procedure.py`: it reads fc from an AC response,
+finds the code at 27 C and 1.8 V by successive approximation (four measurements, five at the
+low end), verifies it against 9.4 to 10.6 MHz narrowed by the held code's worst drift and a
+10 mV tester error (design review F12), and reports the drift of the held code at -40/85 C and
+1.71/1.89 V; it refuses a missing, garbled or non-monotonic measurement. Alone:
+`python3 -m olatune.procedure fc filter_ac.txt`, `python3 -m olatune.procedure window --lo 9.4
+--hi 10.6 --drift-lo -6.5 --drift-hi 1.08 --supply-err-mv 10 --supply-pct-per-mv 0.0336`.
+
+`python3 scripts/datasheet.py` rewrites the tables and plots of `doc/datasheet.md` from the
+folder of a whole run (`build/signoff/olatune`); `python3 scripts/layout_png.py` the layout's
+PNG from `build/layout/gm_cell.gds`.
 
 ## Layout of the repository
 
-- `cells/` blocks, one a file; `benches/` plain ngspice decks, and `filter_bench.py`, the
-  command bench of the whole filter (trim search in one ngspice session, then the held code).
-- `olatune/` Python: `thd.py` (THD and IM3 by an FFT over whole periods), `trim.py` (the trim
-  search's pick). `tests/` their pytest cases; inputs the project writes in `tests/cases/`.
+- `cells/` blocks, one a file; `benches/` plain ngspice decks (block benches, the filter's
+  decks and their fixture), `filter_bench.py`, the command bench of the whole filter, and
+  `model_bench.py`, the model's.
+- `model/` the Verilog-A unit (`gm_unit.va`) and the model filter (`bpf_model.spice`).
+- `olatune/` Python: `thd.py` (THD and IM3 by an FFT over whole periods), `trim.py` (the pick
+  over all sixteen codes, for the step and range rows), `procedure.py` (the production trim).
+  `tests/` their pytest cases; inputs the project writes in `tests/cases/`.
 - `layout/gm_cell.tcl` the unit's layout script. `signoff/` the filter's configuration
   (`olatune.toml`), the drawn unit's (`gm_cell.toml`), the locked limits (a copy of the
   specification's lock) and the pending list. `tests/faults/` deliberate test bugs, each a patch that the sign-off applies

@@ -100,3 +100,28 @@ their n-well (its body on vdd) with both ends at the sense track's level. Betwee
 gm_ref's two trim-diode copies, gm_casc and its 10 x 10 um bypass MIM. Ports are labelled on
 metal in the top cell; vss is the only substrate tie (every p-tap ring and the dummies), every
 n-well is tied by metal (vdd, or node x for the accumulation capacitor).
+
+## The model
+
+`model/gm_unit.va` (OpenVAF, `make model`) is one unit as its equations. The input difference
+passes a delay-free pole, v_f = v_d / (1 + s tau), which gives the unit's lag at fc; its
+differential short-circuit output current is i = (g1 + b2 v_e) v_f - a3 v_f^3 - a5 v_f^5, half
+into `outp` and half out of `outn`, where v_e is v_f^2 through a 1.5 us low-pass: the tail
+loops settle to a gain that rises with the mean square of the input, while a plain polynomial
+only compresses it. Each output has g_o and c_out, each input c_in, all to the `ref` pin, and a
+conductance on the output common mode alone stands in for the CMFB that holds each node pair.
+
+`benches/model_bench.py` fits it at each corner from gm_cell itself (the drawn unit's
+extraction), biased as in the filter by bias_cgm and trim_dac at the code that the production
+trim finds for the transistor filter, each unit kind at its own input and output common mode
+(gm4 from the source, gm3 and gm1 from the BP pair, gm2 from the LP pair; kinds whose common
+modes agree within 1 mV share one fit). The unit's short-circuit current is recorded at the
+transistor filter's fc for 25 to 350 mV peak after 5 us of settling; g1 and b2 come from the
+fundamental, a3 and a5 from the third and fifth lines by least squares (their signs from the
+line itself), tau, g_o, c_out and c_in from an AC run at fc. A DC sweep is never used: below
+the tail loop's 54 to 66 kHz unity gain the loop holds each sensed device at its reference and
+linearises the unit (design review F10). `model/bpf_model.spice` is bpf's topology of ten
+model units with the kit's MIMs, the input CM sense and the CMFB's sense resistors and MIMs;
+the bench drives it from the same 1 kOhm source into a model replica and 50 fF, finds its own
+fc, and prints THD against amplitude, a two-tone IM3 record and the 100 mV error against the
+trimmed transistor filter at the same corner.
