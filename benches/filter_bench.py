@@ -2,9 +2,12 @@
 """Command benches of the whole filter: python3 benches/filter_bench.py MODE (run by signoff)."""
 import math
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
+import time
 import tomllib
 
 import numpy as np
@@ -176,6 +179,91 @@ def response(tag, code, temp, vdd, ppd=400, nominal=False):
     return proc.fc_from_ac(*proc.read_ac(path))
 
 
+class Live:
+    """One ngspice session held open in pipe mode: each measurement of the search is a sweep
+    in it, at one load of the kit and one settling of the tail loops."""
+
+    def __init__(self, tag, deck, temp, vdd, vdd_code, nominal=False):
+        self.tag, self.vdd_code, self.n = tag, vdd_code, 0
+        self.dir = env("SIGNOFF_DIR")
+        text = compose(deck, temp, vdd, nominal=nominal)
+        text = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", text)
+        path = os.path.join(self.dir, tag + ".sp")
+        with open(path, "w") as f:
+            f.write(text)
+        with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        self.log = open(os.path.join(self.dir, tag + ".log"), "w")
+        self.deadline = time.time() + NGSPICE_TIMEOUT
+        self.p = subprocess.Popen(["ngspice", "-p", path], cwd=self.dir, text=True, bufsize=1,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.do(["set num_threads=1", "set wr_singlescale", "optran 1 1 1 1u 500u 0"])
+
+    def do(self, commands):
+        self.n += 1
+        mark = f"@@done{self.n}"
+        self.p.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+        self.p.stdin.flush()
+        out = []
+        while True:
+            try:
+                ln = self.lines.get(timeout=max(self.deadline - time.time(), 0.001))
+            except queue.Empty:
+                self.close()
+                sys.exit(f"filter_bench: ngspice session {self.tag} timed out")
+            if ln is None:
+                self.close()
+                sys.exit(f"filter_bench: ngspice session {self.tag} ended early (see its log)")
+            self.log.write(ln)
+            if ln.strip() == mark:
+                break
+            out.append(ln)
+        bad = [ln for ln in out if re.search(r"\berror\b|singular|timestep too small|"
+                                             r"no convergence", ln, re.I)
+               and "warning" not in ln.lower()]
+        if bad:
+            self.close()
+            sys.exit(f"filter_bench: ngspice session {self.tag} failed: " + "; ".join(bad[:3]))
+        return "".join(out)
+
+    def _read(self):
+        for ln in self.p.stdout:
+            self.lines.put(ln)
+        self.lines.put(None)
+
+    def response(self, code, ppd=100, vdd=None, name=None):
+        """fc, gain and Q at a code; with vdd, both supplies and the code pins moved to it."""
+        name = name or f"{self.tag}_code{code}_filter_ac.txt"
+        cmd = []
+        if vdd is not None:
+            self.vdd_code = vdd
+            cmd += [f"alter vdd dc={vdd}", f"alter vddr dc={vdd}"]
+        cmd += [f"alter v{b} dc={lv}" for b, lv in code_levels(code, self.vdd_code).items()]
+        self.do(cmd + [f"ac dec {ppd} 3meg 30meg", "let hd = v(outp)-v(outn)",
+                       f"wrdata {name} real(hd) imag(hd)"])
+        return proc.fc_from_ac(*proc.read_ac(os.path.join(self.dir, name)))
+
+    def fc(self, code):
+        return self.response(code)["fc_mhz"]
+
+    def close(self):
+        if self.p.poll() is None:
+            try:
+                self.p.stdin.write("quit\n")
+                self.p.stdin.flush()
+                self.p.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.p.kill()
+        self.log.close()
+
+
+def code_levels(code, vdd):
+    return {f"d{b}": (vdd if (code >> b) & 1 else 0.0) for b in range(4)}
+
+
 def window():
     return proc.guard_window(F_LO, F_HI, DRIFT_LO_PCT, DRIFT_HI_PCT, TESTER_MV,
                              SUPPLY_PCT_PER_MV)
@@ -184,11 +272,15 @@ def window():
 def trim(nominal=False, measure=None):
     """The production procedure at 27 C and 1.8 V: search, verify; its record in the run folder."""
     tag = "nominal" if nominal else "sar"
+    live = None
     if measure is None:
-        def measure(code):
-            return response(f"{tag}_code{code}", code, SEARCH_TEMP, SEARCH_VDD, ppd=100,
-                            nominal=nominal)["fc_mhz"]
-    r = proc.trim_die(measure, F_AIM, window(), rising=True)
+        live = Live(tag, "filter_ac.sp", SEARCH_TEMP, SEARCH_VDD, SEARCH_VDD, nominal=nominal)
+        measure = live.fc
+    try:
+        r = proc.trim_die(measure, F_AIM, window(), rising=True)
+    finally:
+        if live:
+            live.close()
     with open(os.path.join(env("SIGNOFF_DIR"), f"{tag}_record.txt"), "w") as f:
         f.write("# generated by benches/filter_bench.py: measurements of the trim search, "
                 "code and fc in MHz at 27 C and 1.8 V, in the order made\n")
@@ -229,41 +321,54 @@ def all_codes():
 
 
 def mode_trim():
-    fcs = all_codes()
-    pick = trim_mod.pick_code(list(range(16)), fcs, target=F_AIM)
-    margin = trim_mod.pick_code(list(range(16)), fcs, target=F_TARGET)["range_margin_pct"]
-    # the procedure, served from the same sweep as a tester would serve it
-    r = trim(measure=lambda c: fcs[c])
-    code = r["code"]
     temp, vdd = run_temp_vdd()
-    per_vdd = {v: response(f"held_vdd{int(round(v * 100))}", code, temp, v) for v in SUPPLIES}
+    own = corner_own_point()
+    if own:
+        # the untrimmed spread, the step and the range: at the corner's own point only
+        fcs = all_codes()
+        pick = trim_mod.pick_code(list(range(16)), fcs, target=F_AIM)
+        margin = trim_mod.pick_code(list(range(16)), fcs, target=F_TARGET)["range_margin_pct"]
+        # the procedure, served from the same sweep as a tester would serve it
+        r = trim(measure=lambda c: fcs[c])
+    else:
+        r = trim()
+    code = r["code"]
+    fc_trim = r["measured"][code]
+    live = Live("held", "filter_ac.sp", temp, vdd, vdd)
+    try:
+        per_vdd = {v: live.response(code, ppd=400, vdd=v,
+                                    name=f"held_vdd{int(round(v * 100))}_filter_ac.txt")
+                   for v in SUPPLIES}
+    finally:
+        live.close()
     run = per_vdd[vdd] if vdd in per_vdd else response("held", code, temp, vdd)
-    for c, f in enumerate(fcs):
-        emit(f"fc_code{c}_mhz", f)
+    if own:
+        for c, f in enumerate(fcs):
+            emit(f"fc_code{c}_mhz", f)
+        emit("code_nearest", pick["code"])
+        emit("step_pct", pick["step_pct"])
+        emit("range_margin_pct", margin)
+        emit("span", max(fcs[0], fcs[-1]) / min(fcs[0], fcs[-1]))
     emit("code", code)
-    emit("code_nearest", pick["code"])
     emit("sar_measurements", r["n_measurements"])
     emit("verified", 1 if r["verified"] else 0)
     emit("verify_margin_pct", r["margin_pct"])
     emit("window_lo_mhz", r["window"][0])
     emit("window_hi_mhz", r["window"][1])
-    emit("step_pct", pick["step_pct"])
-    emit("range_margin_pct", margin)
-    emit("span", max(fcs[0], fcs[-1]) / min(fcs[0], fcs[-1]))
-    emit("fc_trim_mhz", fcs[code])
+    emit("fc_trim_mhz", fc_trim)
     emit("fc_mhz", run["fc_mhz"])
     emit("gain_db", run["gain_db"])
     emit("q", run["q"])
-    emit("drift_pct", (run["fc_mhz"] / fcs[code] - 1.0) * 100.0)
+    emit("drift_pct", (run["fc_mhz"] / fc_trim - 1.0) * 100.0)
     mid = per_vdd[1.8]["fc_mhz"]
     for v in SUPPLIES:
         emit(f"fc_{int(round(v * 100))}_mhz", per_vdd[v]["fc_mhz"])
     emit("supply_pct", max(abs(per_vdd[v]["fc_mhz"] / mid - 1.0) for v in SUPPLIES) * 100.0)
-    if corner_own_point():
+    if own:
         # the procedure's report of the held code: fc at the four extremes
         held = {(t, v): response(f"hold_{int(t)}_{int(round(v * 100))}", code, t, v)["fc_mhz"]
                 for t, v in HOLD}
-        rep = proc.hold_report(code, fcs[code], held)
+        rep = proc.hold_report(code, fc_trim, held)
         for (t, v), d in rep["drift_pct"].items():
             emit(f"hold_{'m' if t < 0 else ''}{abs(int(t))}c_{int(round(v * 100))}_pct", d)
         emit("hold_drift_lo_pct", rep["drift_lo_pct"])

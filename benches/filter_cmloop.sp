@@ -42,11 +42,11 @@ echo "cl_lp = $&cl_lp"
 * middlebrook's double injection at each probe: t = (tv ti - 1)/(tv + ti + 2)
 alter @v.xdut.xcmbp.vzcm[acmag]=1
 alter @i.xdut.xcmbp.izcm[acmag]=0
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let tv_bp = -v(vcmo)/v(xdut.xcmbp.vcm_k)
 alter @v.xdut.xcmbp.vzcm[acmag]=0
 alter @i.xdut.xcmbp.izcm[acmag]=1
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let ik = -i(v.xdut.xcmbp.vzcm)
 let ti = (1 - ik)/ik
 let tt = (ac2.tv_bp*ti - 1)/(ac2.tv_bp + ti + 2)
@@ -56,11 +56,11 @@ let tp_bp = 180*cph(tt)/pi
 wrdata filter_cmloop_bp.txt tm_bp tp_bp
 alter @v.xdut.xcmlp.vzcm[acmag]=1
 alter @i.xdut.xcmlp.izcm[acmag]=0
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let tv_lp = -v(xdut.vcm_lp)/v(xdut.xcmlp.vcm_k)
 alter @v.xdut.xcmlp.vzcm[acmag]=0
 alter @i.xdut.xcmlp.izcm[acmag]=1
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let ik = -i(v.xdut.xcmlp.vzcm)
 let ti = (1 - ik)/ik
 let tt = (ac4.tv_lp*ti - 1)/(ac4.tv_lp + ti + 2)

@@ -316,3 +316,56 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
 6. **The all-codes deck cost two minutes.** A loop of `alterparam code` and `reset` re-reads
    the kit's models at every code (125 s for 16 codes by hand at tt, against 38 s). Fix:
    `filter_codes.sp` alters the four code sources at the search's 1.8 V levels.
+
+## Model
+
+1. **A cubic fitted to every line missed THD by 20.7 dB.** Least squares over the
+   fundamental and the harmonics together gave a3 ten times too small (tt, schematic): the
+   settled unit's fundamental does not compress as a cubic would, it grows, because the tail
+   loops settle to a gain that rises with the input's mean square. Fix: a3 and a5 come from
+   the third and fifth lines alone; the fundamental gives g1 and b2, the model's gain against
+   the mean square through a 1.5 us low-pass.
+2. **Equal weights in dB left 7.6 dB.** The unit's fifth line grows faster than any polynomial
+   that also fits its third. Fix: each line weighted by its share of that amplitude's
+   distortion.
+3. **5.2 dB against a reference that had not settled.** The transistor filter's record still
+   held the start transient (Filter benches, 5). Fix: the settled 9.2 us record; the fit
+   settles 5 us and the model decks 10 us.
+4. **a3 with the wrong sign.** Its sign was read from the fundamental's compression. Fix: the
+   sign of each line is read from the line itself (the record with a small known v^3 added
+   and subtracted): 0.14 dB at tt.
+5. **250 mV 1 to 4.4 dB optimistic without b2.** With the mean-square term the model reads
+   0.26 to 0.87 dB pessimistic against settled transistor runs at the five corners (scratch
+   runs of the model bench).
+6. **The model's Q high by 0.06 to 0.09.** With the CMFB's sense resistors and MIMs alone on
+   each node, the model's gain at fc read 0.11 to 0.25 dB above the transistors' at the five
+   corners. The CMFB's output devices load the node too: its load a side, measured through
+   ammeters on its pins in the trimmed transistor filter at fc, is 1.44 uS and 422 fF at tt
+   against 0.77 uS for the sense resistors alone. Fix: the model filter takes that measured
+   load: gain -0.565 dB against the transistors' -0.557 at tt (`model`, tt).
+7. **The filter's two-tone IM3 is optimistic.** The model filter read -48.2 dBc at tt against
+   -44.4 dBc from one transistor two-tone run (scratch deck, tones at fc +- 0.2 MHz); the
+   unit's IM3 agrees within 2.9 dB (row model_im3). The tail's square-law current at the
+   beat frequency, 0.4 MHz, is not in the model. Not fixed.
+8. **Odd lines only.** A slip that makes even lines (cell b's tail sensing cell a: HD2 -59.8
+   dBc in the unit at 100 mV) is not carried by the fit. Not fixed: the drawn unit's HD2 at
+   100 mV is below -97 dBc in the filter at the five corners.
+9. **No slip inside gm_cell fails a model row, and none could be planted there.** Eight
+   slips in the unit's schematic (R wired to q, the op-amp's inputs swapped, a follower or
+   its source copy left out, the pair doubled, among them) moved the model's THD at 250 mV
+   to -45 dBc at worst, and the filter benches run the drawn unit's extraction, which a
+   patch of the schematic does not reach. Slips of cm_ref and bias_cgm that move the node
+   CM to 0.81 or 1.27 V, or bias_cgm's resistor drawn 47 um for 74, left the model's gain
+   within 0.15 dB of the clean run (then with the CMFB's passives alone; scratch copies,
+   `model`, tt). The planted
+   fault is in cmfb: its eight sense strips a tenth as long, 7.47 uS a side, model gain
+   -2.40 dB at tt (`tests/faults/cmfb_sense_short.patch`, scratch copy, `model`, tt).
+
+## Trim procedure
+
+1. **The guard band leaves 3.6 % of window for 4.4 to 5.1 % steps.** With the held code's
+   worst drift (-6.50 %, +1.08 %) and a 10 mV tester error the verify window is 10.09 to
+   10.45 MHz. At the five corners the code nearest 10.25 MHz lay inside it, with 0.71 to
+   1.52 % of margin (`trim`, five corners), but a die whose nearest code lands outside has
+   only the other code of its bracket, and one that misses both is rejected: the fc_drift
+   and trim_step rows stand in `signoff/pending`.
