@@ -18,12 +18,12 @@ set fhz = 10meg
 optran 1 1 1 1u 500u 0
 ac lin 1 $fhz $fhz
 let adm = mag(v(outp)-v(outn))
+echo "adm = $&adm"
 alter vsp acmag=0
 alter vsn acmag=0
 alter vdd acmag=1
 ac lin 1 $fhz $fhz
 let aps = mag(v(outp)-v(outn))
-echo "adm = $&ac1.adm"
 echo "aps = $&aps"
 .endc
 .end

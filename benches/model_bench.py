@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: the Verilog-A unit fitted at fc, and the model filter beside the transistor filter."""
+import concurrent.futures
 import math
 import os
 import re
@@ -97,8 +98,7 @@ def run_ngspice(name, text, files=()):
             os.remove(p)
     with open(path, "w") as f:
         f.write(text)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    filter_bench.spiceinit(d)
     t = time.time()
     try:
         p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True,
@@ -491,13 +491,13 @@ def main():
     d = env("SIGNOFF_DIR")
     os.makedirs(d, exist_ok=True)
 
-    # a. the transistor reference
-    tr = filter_bench.transistor_thd((REF_AMP,))
-    code, fc = tr["code"], tr["fc_mhz"] * 1e6
-    ref = {"thd": tr[REF_AMP]["thd_dbc"], "fc_mhz": tr["fc_mhz"],
-           "gain_db": db(tr[REF_AMP]["fund"] / REF_AMP)}
-    log(f"transistor filter: code {code}, fc {tr['fc_mhz']:.4f} MHz, THD {ref['thd']:.2f} dBc")
-    cms = filter_bench.operating_cms(code, temp, vdd, tr["fc_mhz"])
+    # a. the transistor reference: its code and fc, then its THD record beside the fit
+    code = filter_bench.searched_code()[0]
+    fc_t = filter_bench.response("trimmed", code, temp, vdd)["fc_mhz"]
+    fc = fc_t * 1e6
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    ref_thd = pool.submit(filter_bench.thd_records, code, temp, vdd, fc_t, (REF_AMP,))
+    cms = filter_bench.operating_cms(code, temp, vdd, fc_t)
     cms["in"] = V_CM_IN if not np.isfinite(cms.get("in", float("nan"))) else cms["in"]
     log(f"node CMs: {cms}")
 
@@ -523,6 +523,11 @@ def main():
 
     # d. the model filter
     filt = model_filter(temp, vdd, cms, params)
+    tr = dict(ref_thd.result(), code=code, fc_mhz=fc_t)
+    pool.shutdown()
+    ref = {"thd": tr[REF_AMP]["thd_dbc"], "fc_mhz": tr["fc_mhz"],
+           "gain_db": db(tr[REF_AMP]["fund"] / REF_AMP)}
+    log(f"transistor filter: code {code}, fc {tr['fc_mhz']:.4f} MHz, THD {ref['thd']:.2f} dBc")
     write_records(fit, meas, params, filt, ref)
 
     # figures

@@ -88,16 +88,21 @@ test does not pass yet, or was not run; each open row stands in ``signoff/pendin
    * - F9 250 mV at slow_cold
      - the pair nears triode at the peak, which a cubic model cannot see
      - serious
-     - mirror at low overdrive; the model fitted at fc (F10)
-     - ``thd`` five corners at 250 mV beside the model's figure
-     - transistor THD at 250 mV, drawn unit: -53.6 (tt), -51.3 (slow_cold), -52.1 (fast_hot),
-       -48.7 (slow_lowrc), -58.0 dBc (fast_highrc). Open: the model is not built (pending model)
+     - mirror at low overdrive; the model fitted at fc from 25 to 350 mV (F10), with a fifth
+       order and a gain that follows the mean square
+     - ``thd`` five corners at 250 mV beside ``model`` (row thd_250mv_model, stretch)
+     - transistors / model at 250 mV: -56.6 / -56.3 (tt), -51.9 / -51.5 (slow_cold), -53.7 /
+       -54.0 (fast_hot), -47.9 / -47.7 (slow_lowrc), -62.5 / -62.0 dBc (fast_highrc). Closed
    * - F10 the model's sweep fits the quiescent loop
      - a static sweep shows no cubic term inside about +-90 mV
      - serious
-     - fit g1 and a3 from the unit's differential current at fc over amplitude
-     - the model bench (to be built)
-     - open: pending model
+     - g1, b2, a3, a5 fitted from the drawn unit's short-circuit current at fc over 25 to 350
+       mV, each unit kind at its own input CM, after 5 us of settling; never a DC sweep
+     - ``model`` five corners (rows model_agreement, model_im3, model_gain)
+     - fitted unit / drawn unit HD3 at 100 mV: -61.5 / -61.3 dBc (tt), from -49.7 / -49.3
+       (slow_lowrc) to -66.1 / -65.9 dBc (fast_highrc); at 250 mV -43.7 / -43.9 dBc (tt), from
+       -33.8 / -34.0 (slow_lowrc) to -49.4 / -49.6 dBc (fast_highrc); the model filter's THD at
+       100 mV within 0.07 (tt) to 0.37 dB of the transistors'. Closed
    * - F11 gain at fast process has no room for the drawn cell
      - +1.51 dB and Q 4.87 at ff, -40 C
      - serious
@@ -111,11 +116,13 @@ test does not pass yet, or was not run; each open row stands in ``signoff/pendin
      - fc moves 2.7 to 4.4 % over 0.18 V; -6.3 % at ff, -40 C, 1.71 V
      - serious
      - DAC cascoded (its supply term 0.16 to 0.28 %, ``dac`` five corners); the unit's term
-       not mended after three attempts
-     - ``trim`` five corners with the code held (rows fc_supply, fc_drift)
-     - fc_supply 1.25 to 3.01 % (limit 1), fc_drift -6.52 to +1.04 % (limit +-3). Open, with
-       doc/attempts/fc_supply-1.md to -3.md and fc_drift-1.md to -3.md; the search at 1.79 and
-       1.81 V is not run
+       not mended after three attempts; the production procedure verifies the code against
+       9.4 to 10.6 MHz narrowed by the held code's worst drift and a 10 mV tester error
+     - ``trim`` five corners with the code held (rows fc_supply, fc_drift, trim_verify)
+     - fc_supply 1.31 to 3.02 % (limit 1), fc_drift -6.50 to +1.08 % (limit +-3): open, with
+       doc/attempts/fc_supply-1.md to -3.md and fc_drift-1.md to -3.md. Verify window 10.09
+       to 10.45 MHz: every corner's code inside, 0.71 to 1.52 % of margin. The search at 1.79
+       and 1.81 V is not run; the tester's 10 mV is counted in the window instead
    * - F13 each cell matched to a device outside it
      - chosen code 7 to 12, gain -0.51 to +0.85 dB over 30 samples
      - serious
@@ -149,7 +156,11 @@ test does not pass yet, or was not run; each open row stands in ``signoff/pendin
      - ``tail_loop`` (row foot_impedance); ``cell_thd`` two tones at 9.5 and 10.5 MHz (row
        im3_linearised)
      - IM3 improvement 10.44 dB against HD3's 10.40 dB (tt, drawn unit); \|R + Z_F\| at most
-       3.07 kOhm. Closed on the transistors; the model's IM3 check waits for the model
+       3.07 kOhm. Model unit / drawn unit two-tone IM3: -64.1 / -61.2 dBc (tt), within 0.54 to
+       2.87 dB at the five corners (``model``, row model_im3). The model filter's two-tone IM3
+       (-48.7 dBc at tt) reads about 4 dB better than one transistor two-tone run (scratch
+       deck): the tail's current at the beat frequency is not in the model (design notes,
+       Model 7). Closed on the transistors and the unit; the filter's IM3 on the model is not
    * - L1 resistors drawn but extracted as generic poly
      - all four res_high_po of the unit read res_generic_po in LVS
      - serious

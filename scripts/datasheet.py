@@ -90,7 +90,9 @@ def fmt(v):
 
 def table_results(run):
     spec, vals = rows(), values(run)
-    kinds = {"schematic": "s", "extracted": "x", "configured": "x"}
+    # the unit as drawn (x) in the filter's benches and cell_thd; schematic children (s) in
+    # the block benches that build the unit or the bias from them; the model (m)
+    schematic = {"tail_loop", "headroom", "startup", "dac", "cm_ref", "unit_gd"}
     lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
     for name, s in spec.items():
@@ -102,8 +104,8 @@ def table_results(run):
                 cells.append("")
                 continue
             v, where, net = worst(s, vals[name][c])
-            tag = "m" if name.startswith("model") or name.startswith("thd_250mv_model") else \
-                kinds.get(net.split()[0].lower(), net)
+            bench = s["figure"].split(".")[0]
+            tag = "m" if bench == "model" else "s" if bench in schematic else "x"
             cells.append(f"{fmt(v)} ({tag})")
         stretch = " (stretch)" if s.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(s)} | {s.get('unit', '')} | "
@@ -148,6 +150,47 @@ def table_thd(run):
             t = f" / {trans[c][f'thd_{mv}mv_dbc']:.1f}" if f"thd_{mv}mv_dbc" in trans[c] else ""
             cells.append(f"{model[c][f'thd_{mv}mv_dbc']:.1f}{t}")
         lines.append(f"| {mv} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def table_model(run):
+    keys = [("code", "code", "{:.0f}"),
+            ("fc, model / transistors (MHz)", ("fc_mhz", "fc_transistor_mhz"), "{:.3f} / {:.3f}"),
+            ("gain at fc, model / transistors at 100 mV (dB)", ("gain_100mv_db",
+             "gain_100mv_transistor_db"), "{:.2f} / {:.2f}"),
+            ("THD at 100 mV, model / transistors (dBc)", ("thd_100mv_dbc",
+             "thd_100mv_transistor_dbc"), "{:.1f} / {:.1f}"),
+            ("thd_100mv_error_db", "thd_100mv_error_db", "{:.2f}"),
+            ("unit HD3 at 100 mV, fit / cell (dBc)", ("hd3_100mv_fit_dbc", "hd3_100mv_cell_dbc"),
+             "{:.1f} / {:.1f}"),
+            ("unit HD3 at 250 mV, fit / cell (dBc)", ("hd3_250mv_fit_dbc", "hd3_250mv_cell_dbc"),
+             "{:.1f} / {:.1f}"),
+            ("unit two-tone IM3, model / cell (dBc)", ("im3_unit_model_dbc", "im3_unit_cell_dbc"),
+             "{:.1f} / {:.1f}"),
+            ("model filter two-tone IM3 (dBc)", "im3_dbc", "{:.1f}"),
+            ("g1 (uS)", "g1_gm1_us", "{:.2f}"), ("a3 (uA/V3)", "a3_gm1_ua_per_v3", "{:.1f}"),
+            ("a5 (uA/V5)", "a5_gm1_ua_per_v5", "{:.1f}"), ("b2 (uA/V3)", "b2_gm1_ua_per_v3", "{:.1f}"),
+            ("g_o (uS)", "go_gm1_us", "{:.3f}"), ("lag at fc (deg)", "lag_gm1_deg", "{:.2f}"),
+            ("c_in / c_out (fF)", ("cin_gm1_ff", "cout_gm1_ff"), "{:.1f} / {:.1f}"),
+            ("CMFB load a side (uS / fF)", ("cmfb_gl_bp_us", "cmfb_cl_bp_ff"), "{:.2f} / {:.0f}")]
+    per = {c: bench_log(run, "model", c) for c in CORNERS}
+    lines = ["| | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, k, f in keys:
+        ks = k if isinstance(k, tuple) else (k,)
+        lines.append(f"| {label} | " + " | ".join(f.format(*(per[c][x] for x in ks))
+                                                 for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def table_power(run):
+    f = bench_log(run, "power", "tt")
+    rows = [("supply power (mW)", f["p_mw"], "{:.3f}"),
+            ("filter supply current (uA)", f["i_total_ua"], "{:.0f}"),
+            ("ten units (uA)", f["i_units_all_ua"], "{:.0f}"),
+            ("one CMFB (uA)", f["i_cmfb_ua"], "{:.1f}"),
+            ("bias, DAC and CM reference (uA)", f["i_bias_dac_ua"], "{:.0f}")]
+    lines = ["| at tt, 1.8 V, 27 C, trimmed (x, `power`) | |", "|---|---|"]
+    lines += [f"| {label} | {fmt_.format(v)} |" for label, v, fmt_ in rows]
     return "\n".join(lines)
 
 
@@ -243,6 +286,8 @@ def main(argv=None):
     text = fill(text, "codes", table_codes(a.run))
     text = fill(text, "trim", table_trim(a.run))
     text = fill(text, "thd", table_thd(a.run))
+    text = fill(text, "model", table_model(a.run))
+    text = fill(text, "power", table_power(a.run))
     with open(SHEET, "w") as f:
         f.write(text)
     plot_codes(a.run)

@@ -13,8 +13,12 @@ is drawn in Magic from the kit's device generators (`layout/gm_cell.tcl`); it pa
 KLayout DRC deck, Magic's full rules and LVS, and its capacitance-only extraction stands in
 every instance of every filter bench. The whole filter is judged at five corners (the slow and
 fast transistors each with low and high R and C), over -40/85 C and 1.71/1.89 V, and over 30
-fixed-seed mismatch samples at typical. The Verilog-A model, the production trim procedure and
-the datasheet come next (`signoff/pending`).
+fixed-seed mismatch samples at typical. A Verilog-A model of the unit (`model/gm_unit.va`),
+fitted at each corner from the drawn unit's current at fc, builds a model filter that agrees
+with the transistors' THD at 100 mV within 0.4 dB at the five corners. The production trim procedure
+(`olatune/procedure.py`) finds each die's code by successive approximation and verifies it
+against a window guard-banded by the held code's drift. The datasheet is `doc/datasheet.md`;
+what is not met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -53,47 +57,19 @@ met and its fix, `doc/attempts/` the recorded attempts at rows still open.
 
 ## Results
 
-With the drawn unit: every filter bench runs the capacitance-only extraction of
-`gm_cell` in all of its instances (the other blocks are schematic). Each figure comes from
-`signoff sim signoff/olatune.toml BENCH --corner C` at the corner of its column, the run the
-whole sign-off (`make signoff`) repeats: slow_cold is ss with high R and C at -40 C and 1.71 V,
-fast_hot ff with low R and C at 85 C and 1.89 V, slow_lowrc ss with low R and C at -40 C and
-1.71 V, fast_highrc ff with high R and C at 85 C and 1.89 V. A range is the least and greatest
-over -40/85 C and 1.71/1.89 V with the code held. The trimmed benches search their own code at
-27 C and 1.8 V: tt 9, slow_cold 14, fast_hot 2, slow_lowrc 3, fast_highrc 14. The block benches
-`tail_loop`, `headroom` and `startup` build the unit or the bias from their schematic children
-(`headroom` also runs the drawn cell beside its copy: their sense and tail nodes agree).
-
-| row | limit | tt | slow_cold | fast_hot | slow_lowrc | fast_highrc | bench | state |
-|---|---|---|---|---|---|---|---|---|
-| fc of the trimmed filter, 27 C, 1.8 V (drawn unit) | 9.4 to 10.6 MHz | 10.32 | | | | | trim | met |
-| fc after trim, code held (drawn unit) | 9.4 to 10.6 MHz | 9.85 to 10.24 | 9.52 to 10.19 | 9.79 to 10.27 | 9.72 to 10.26 | 9.90 to 10.34 | trim | met |
-| gain at fc, code held (drawn unit) | -1.5 to +1.5 dB | -0.69 to -0.48 | -0.69 to -0.51 | -0.73 to -0.37 | -1.04 to -0.76 | -0.54 to -0.22 | trim | met |
-| THD at fc, 100 mV peak (drawn unit) | <= -40 dBc | -69.5 | -62.4 | -69.5 | -60.3 | -73.9 | thd | met |
-| cell THD improvement (tail held vs built), drawn unit | >= 6 dB, tt | 10.40 | | | | | cell_thd | met |
-| differential PSRR at fc, worst of 30 samples | >= 35 dB, tt | 42.6 | | | | | psrr | met |
-| stretch: the same | >= 45 dB, tt | 42.6 (3 of 30 under 45) | | | | | psrr | not met (stretch) |
-| output noise 1 to 100 MHz (drawn unit) | <= 500 uV rms | 333 | 275 | 385 | 312 | 346 | noise | met |
-| power, 1.8 V, 27 C | <= 1.6 mW, tt | 1.084 | | | | | power | met |
-| stretch: THD at 250 mV (model) | <= -40 dBc | | | | | | model | model not built |
-| model against transistors at 100 mV | <= 3 dB, tt | | | | | | model | **not met**: model not built (pending) |
-| trim step at the chosen code | <= 3 % | 4.37 | 4.69 | 4.49 | 5.08 | 4.46 | trim | **not met**, out of reach (pending, three attempts) |
-| range margin of codes 0 and 15 around 10 MHz | >= 0 % | 29.7 | 6.5 | 7.1 | 9.9 | 7.5 | trim | met |
-| tail loop phase margin (schematic children) | >= 45 deg | 68.7 | 69.7 | 69.5 | 67.4 | 70.2 | tail_loop | met |
-| tail loop unity gain (schematic children) | <= 1000 kHz | 62.5 | 66.3 | 54.5 | 65.1 | 59.3 | tail_loop | met |
-| CMFB sense loading over Gm3 | <= 0.1 | 0.024 | 0.023 | 0.026 | 0.034 | 0.018 | cmfb | met |
-| CM loop phase margin, whole filter | >= 45 deg | 81.5 | 81.6 | 80.8 | 78.9 | 84.2 | cmfb | met |
-| bias and DAC start-up, ramped supply, -40 and 85 C | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | startup | met |
-| project: \|R + Z_F\| from 1 to 20 MHz (review case IM3) | <= 4.2 kOhm | 2.55 | 2.72 | 2.87 | 2.12 | 3.07 | tail_loop | met |
-| project: unit IM3 improvement, 9.5 and 10.5 MHz, drawn unit | >= 6 dB, tt | 10.44 | | | | | cell_thd | met |
-| project: fc drift at the held code | +-3 % | -4.64 to -0.86 | -6.50 to +0.02 | -3.63 to +1.08 | -5.87 to -0.56 | -3.84 to +0.44 | trim | **not met** (pending, three attempts) |
-| project: fc over 1.71/1.89 V at the held code | <= 1 % | 1.56 to 2.66 | 2.03 to 3.02 | 1.31 to 2.40 | 1.86 to 2.71 | 1.57 to 2.82 | trim | **not met** (pending, three attempts) |
-| project: node CM from 1.1 V | <= 50 mV | 6.1 | 4.8 | 5.9 | 21.2 | 22.4 | cmfb | met |
-| project: code against nominal, 30 samples | <= 1 code, tt | 0 to 2 (1 of 30 at 2) | | | | | psrr | **not met** (pending) |
-| project: gain at fc against nominal, 30 samples | <= 0.5 dB, tt | 0.72 (2 of 30 over) | | | | | psrr | **not met** (pending, three attempts) |
-| project: CM loop phase margin, 30 samples | >= 45 deg, tt | 81.0 | | | | | psrr | met |
-| project: least V_DS - V_dsat in the unit (schematic children) | >= 0 V | | 0.063 | | 0.092 | | headroom | met |
-| drawn unit alone: lag at 10 MHz (`signoff/gm_cell.toml`) | <= 0.6 deg | 0.48 | 0.45 | 0.54 | | | cell_thd | met |
+The datasheet, `doc/datasheet.md`, holds the table of every row at the five corners, the
+untrimmed fc at every code, the trim, THD against amplitude, the model and what is not met,
+each from one whole run of `make signoff` (`signoff run signoff/olatune.toml`) and written by
+`scripts/datasheet.py`. Every filter bench runs the drawn unit's capacitance-only extraction in
+all of its instances (the other blocks are schematic). In short, from that run: the trimmed
+fc holds 9.52 to 10.34 MHz over the five corners, -40/85 C and 1.71/1.89 V with the code held;
+the gain at fc -1.04 to -0.22 dB; THD at 100 mV -63.4 to -79.1 dBc (the model's at 250 mV
+-47.7 to -62.0 dBc, against -47.9 to -62.5 dBc on the transistors); the model agrees with the
+transistors at 100 mV within 0.07 dB at tt and 0.37 dB at every corner; PSRR 42.6 dB, worst of
+30 samples; noise 275 to 385 uV rms; 1.084 mW at tt. Not met (`signoff/pending`): the trim
+step (4.37 to 5.08 %), the drift of the held code (-6.50 % at worst) and its supply term
+(3.02 %), the code (2 codes, one sample of 30) and gain (0.72 dB) against the die without
+mismatch, and the stretch PSRR (45 dB).
 
 The drawn unit alone (`signoff run signoff/gm_cell.toml`): zero errors in the kit's KLayout deck
 and Magic's full rules, LVS 67 devices and 9 ports matched, 10019 um2 (107.3 x 93.4 um),
@@ -129,7 +105,7 @@ Gain and Q at 27 C and 1.8 V. The sense net carries 8.0 fF of wiring (budget 10 
 review F11); the unit's inputs and outputs add 5 to 6 fF and 2.5 fF to the integrating nodes,
 which lowers fc at every code.
 
-![Trimmed response at tt](doc/plots/response_tt.png)
+![Trimmed response](doc/plots/response.png)
 ![Untrimmed fc at every code](doc/plots/fc_codes.png)
 
 ## Tools the project needs
@@ -137,7 +113,7 @@ which lowers fc at every code.
 - `signoff`, the project's sign-off (`signoff help`). Its verdict is its last line; only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending
   list, `signoff/pending`, which CI prints.
-- ngspice (45), Magic (with the kit's `sky130A.magicrc`), the SKY130 kit under `$PDK_ROOT` (its
+- ngspice (45) with OSDI, OpenVAF (the model), Magic (with the kit's `sky130A.magicrc`), the SKY130 kit under `$PDK_ROOT` (its
   `libs.tech/combined` models and device generators), Python 3.11 with numpy, scipy, pytest and
   matplotlib (`requirements.txt`), make; KLayout's Python module for the layout's PNG.
 

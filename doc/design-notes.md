@@ -369,3 +369,12 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    1.52 % of margin (`trim`, five corners), but a die whose nearest code lands outside has
    only the other code of its bracket, and one that misses both is rejected: the fc_drift
    and trim_step rows stand in `signoff/pending`.
+2. **A whole sign-off took 27 minutes.** With a fresh ngspice session for every measurement of
+   the search, 16 codes at every point of the trim bench and the model bench's steps in line,
+   `signoff run signoff/olatune.toml` took 1612 s (spec 1329 s, faults 281 s). Fix: the search
+   runs in one ngspice session held open in pipe mode (`Live` in `benches/filter_bench.py`;
+   13 s against 28 s a search at tt), the psrr bench measures each die in that session, the
+   sixteen-code sweep runs only at each corner's own point, the trim bench's three supply
+   sweeps share one session, the CM loop sweeps take 20 points a decade (phase margin 81.52
+   against 81.54 deg at tt), and the model bench records the transistor filter's THD beside
+   its fit: 193 s against 344 s for `model` at tt.
