@@ -122,7 +122,7 @@ extremes (x, `trim`).
 | search measurements | 4 | 4 | 4 | 4 | 4 |
 | verified in the window | 1 | 1 | 1 | 1 | 1 |
 | verify margin (%) | 1.23 | 0.92 | 0.71 | 1.26 | 1.52 |
-| step to the next code (%) | 4.37 | 4.69 | 4.49 | 5.08 | 4.46 |
+| larger step to a next code (%) | 4.37 | 4.69 | 4.49 | 5.08 | 4.46 |
 | held, -40 C 1.71 V (%) | -4.64 | -6.50 | -1.77 | -5.87 | -3.02 |
 | held, -40 C 1.89 V (%) | -1.38 | -2.61 | +1.08 | -2.45 | +0.44 |
 | held, 85 C 1.71 V (%) | -3.16 | -3.06 | -3.63 | -3.22 | -3.84 |
@@ -175,7 +175,7 @@ two-tone IM3 reads about 4 dB better than one transistor run at tt, and even-ord
 | unit HD3 at 250 mV, fit / cell (dBc) | -43.7 / -43.9 | -36.8 / -37.3 | -42.0 / -42.0 | -33.8 / -34.0 | -49.4 / -49.6 |
 | unit two-tone IM3, model / cell (dBc) | -64.1 / -61.2 | -54.1 / -52.8 | -62.5 / -62.0 | -52.2 / -50.3 | -68.6 / -65.9 |
 | model filter two-tone IM3 (dBc) | -48.7 | -39.1 | -47.1 | -37.7 | -53.0 |
-| g1 (uS) | 48.50 | 50.11 | 41.59 | 40.60 | 53.23 |
+| gm1 units: g1 (uS) | 48.50 | 50.11 | 41.59 | 40.60 | 53.23 |
 | a3 (uA/V3) | 15.6 | 53.6 | 15.8 | 53.5 | 10.4 |
 | a5 (uA/V5) | 61.4 | -97.0 | 71.8 | -6.6 | 16.5 |
 | b2 (uA/V3) | 38.0 | 53.8 | 46.4 | 75.3 | 22.8 |
