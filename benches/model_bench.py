@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import filter_bench  # noqa: E402
+from olatune import procedure as proc  # noqa: E402
 from olatune.thd import im3_from_record, read_wrdata, thd_from_record  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "gm_unit.osdi")
@@ -381,31 +382,6 @@ def filter_deck(title, temp, vdd, cms, params, control, **kw):
                      + [".endc", ".end", ""])
 
 
-def ac_peak(path):
-    """fc (MHz, the peak of |H|), gain at fc (dB) and Q from a file of f, Re H, Im H."""
-    t, y = read_wrdata(path, 2)
-    f, h = t, np.hypot(y[:, 0], y[:, 1])
-    i = int(np.argmax(h))
-    if i == 0 or i == len(h) - 1:
-        fail(f"{os.path.basename(path)}: no peak inside {f[0]:.3g} to {f[-1]:.3g} Hz")
-    x, yy = np.log(f[i - 1:i + 2]), 20 * np.log10(h[i - 1:i + 2])
-    c = np.polyfit(x, yy, 2)
-    xp = -c[1] / (2 * c[0])
-    fc, gdb = math.exp(xp), float(np.polyval(c, xp))
-    hdb = 20 * np.log10(h)
-
-    def cross(idx, step):
-        for j in idx:
-            k = j + step
-            if (hdb[j] - (gdb - 3)) * (hdb[k] - (gdb - 3)) <= 0:
-                tt = (gdb - 3 - hdb[j]) / (hdb[k] - hdb[j])
-                return math.exp(math.log(f[j]) + tt * (math.log(f[k]) - math.log(f[j])))
-        fail(f"{os.path.basename(path)}: the -3 dB point lies outside the sweep")
-    f_hi = cross(range(i, len(f) - 1), 1)
-    f_lo = cross(range(i, 0, -1), -1)
-    return fc / 1e6, gdb, fc / (f_hi - f_lo)
-
-
 def model_filter(temp, vdd, cms, params):
     d = env("SIGNOFF_DIR")
     # its own fc
@@ -413,7 +389,8 @@ def model_filter(temp, vdd, cms, params):
            "wrdata model_filter_ac.txt real(hd) imag(hd)"]
     run_ngspice("model_filter_ac", filter_deck("* olatune model filter: response", temp, vdd,
                                                cms, params, ctl), ["model_filter_ac.txt"])
-    fc_mhz, gdb, q = ac_peak(os.path.join(d, "model_filter_ac.txt"))
+    r = proc.fc_from_ac(*proc.read_ac(os.path.join(d, "model_filter_ac.txt")))
+    fc_mhz, gdb, q = r["fc_mhz"], r["gain_db"], r["q"]
     fc = fc_mhz * 1e6
     # THD at fc over amplitude, then two tones about fc
     ctl = [f"option reltol={RELTOL}", "set wr_singlescale"]

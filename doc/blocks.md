@@ -121,7 +121,8 @@ fundamental, a3 and a5 from the third and fifth lines by least squares (their si
 line itself), tau, g_o, c_out and c_in from an AC run at fc. A DC sweep is never used: below
 the tail loop's 54 to 66 kHz unity gain the loop holds each sensed device at its reference and
 linearises the unit (design review F10). `model/bpf_model.spice` is bpf's topology of ten
-model units with the kit's MIMs, the input CM sense and the CMFB's sense resistors and MIMs;
-the bench drives it from the same 1 kOhm source into a model replica and 50 fF, finds its own
+model units with the kit's MIMs, the input CM sense and, on each node pair, its CMFB's load a
+side (a conductance and a capacitance) measured at fc in the trimmed transistor filter through
+ammeters on the CMFB's pins; the bench drives it from the same 1 kOhm source into a model replica and 50 fF, finds its own
 fc, and prints THD against amplitude, a two-tone IM3 record and the 100 mV error against the
 trimmed transistor filter at the same corner.
