@@ -25,15 +25,15 @@ voutn outn 0 1.1
 xdut inp inn outp outn vcm vtn vbias vddu 0 gm_cell
 * a copy from its children, ammeter between cell a's pair and tail
 xcasc vcasc vbias vdd 0 gm_casc
-xref vref vtn vcasc vdd 0 gm_ref
+xref vref vsrc vtn vcasc vdd 0 gm_ref
 vo2p o2p 0 1.1
 vo2n o2n 0 1.1
 xpa inp inn o2p pa sa vdd 0 vcasc gm_pair
 vma pa pat dc 0
-xta pat sa vcm vref vtn vdd 0 gm_tail
+xta pat sa vcm vref vsrc vtn vdd 0 gm_tail
 xpb inn inp o2n pb sb vdd 0 vcasc gm_pair
 vmb pb pbt dc 0
-xtb pbt sb vcm vref vtn vdd 0 gm_tail
+xtb pbt sb vcm vref vsrc vtn vdd 0 gm_tail
 * the same pairs on ideal tails, set to the measured quiescent I_SS
 vohp ohp 0 1.1
 vohn ohn 0 1.1

@@ -8,7 +8,7 @@ ib vdd vbias 1u
 xbias vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the cascode gate level and the reference of the copies below, as a unit makes them
 xcasc vcasc vbias vdd 0 gm_casc
-xref vref vtn vcasc vdd 0 gm_ref
+xref vref vsrc vtn vcasc vdd 0 gm_ref
 * input CM: 1.1 V, +20 mV step at 2 us (1 ns rise), both input pins
 vcmin cm 0 pwl(0 1.1 2u 1.1 2.001u 1.12 100u 1.12)
 rcp cm vcm 500k
@@ -18,18 +18,18 @@ vo1p o1p 0 1.1
 vo1n o1n 0 1.1
 xpa cm cm o1p pa sa vdd 0 vcasc gm_pair
 vma pa pat dc 0
-xta pat sa vcm vref vtn vdd 0 gm_tail
+xta pat sa vcm vref vsrc vtn vdd 0 gm_tail
 xpb cm cm o1n pb sb vdd 0 vcasc gm_pair
-xtb pb sb vcm vref vtn vdd 0 gm_tail
+xtb pb sb vcm vref vsrc vtn vdd 0 gm_tail
 * unit 2: R1 path inert (vcm held at a fixed DC)
 vcmfix vcmfix 0 1.1
 vo2p o2p 0 1.1
 xpc cm cm o2p pc sc vdd 0 vcasc gm_pair
 vmc pc pct dc 0
-xtc pct sc vcmfix vref vtn vdd 0 gm_tail
+xtc pct sc vcmfix vref vsrc vtn vdd 0 gm_tail
 vo2n o2n 0 1.1
 xpd cm cm o2n pd sd vdd 0 vcasc gm_pair
-xtd pd sd vcmfix vref vtn vdd 0 gm_tail
+xtd pd sd vcmfix vref vsrc vtn vdd 0 gm_tail
 .control
 tran 5n 42u 0 10n
 meas tran i1a find i(vma) at=1.9u

@@ -14,6 +14,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from benchlib import (NGSPICE_TIMEOUT, bad_lines, code_levels, emit, env, grab,  # noqa: E402
+                      run_ngspice, spiceinit)
 from olatune import procedure as proc  # noqa: E402
 from olatune import thd as thd_mod  # noqa: E402
 from olatune import trim as trim_mod  # noqa: E402
@@ -29,22 +32,13 @@ AMPLITUDES = (0.1, 0.25)  # V peak differential: the row, and F9's large input
 PERIODS_REC = 20          # whole periods at the end of filter_thd.sp's record
 F_TARGET = 10.0           # MHz
 F_LO, F_HI = 9.4, 10.6    # the centre-frequency row
-# search aim: the middle of the fc drift at a held code over -40/85 C and 1.71/1.89 V (F6)
-F_AIM = 10.25
-# verify's guard band (F12): the held code's worst drift over -40/85 C and 1.71/1.89 V at
-# the five corners with the drawn unit (signoff run signoff/olatune.toml, trim.drift_pct),
-# and a tester 10 mV off at trim times fc_supply's worst 3.02 % over 90 mV (trim.supply_pct)
-DRIFT_LO_PCT, DRIFT_HI_PCT = -6.50, 1.08
+# verify's guard band (F12, F16): the held code's worst drift over -40/85 C and 1.71/1.89 V
+# at the five corners with the drawn unit (signoff sim signoff/olatune.toml trim --corner
+# tt,slow_cold,fast_hot,slow_lowrc,fast_highrc: trim.drift_pct), and a tester 10 mV off at
+# trim times fc_supply's worst 0.93 % over 90 mV of that run (trim.supply_pct)
+DRIFT_LO_PCT, DRIFT_HI_PCT = -4.68, 0.56
 TESTER_MV = 10.0
-SUPPLY_PCT_PER_MV = 3.02 / 90.0
-NGSPICE_TIMEOUT = 1500    # s, one session; a time-out is a failure
-
-
-def env(name):
-    v = os.environ.get(name)
-    if v is None:
-        sys.exit(f"filter_bench: {name} is not set (run it through signoff)")
-    return v
+SUPPLY_PCT_PER_MV = 0.93 / 90.0
 
 
 def header_text(temp, vdd, nominal=False):
@@ -111,41 +105,6 @@ def compose(deck, temp, vdd, params=None, sets=None, nominal=False, includes=Non
     return "\n".join(out) + "\n"
 
 
-def spiceinit(d):
-    """The sessions' .spiceinit, written whole (two sessions of one bench may start at once)."""
-    path = os.path.join(d, ".spiceinit")
-    text = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-    if not os.path.exists(path) or open(path).read() != text:
-        tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
-        with open(tmp, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-
-
-def run_ngspice(name, text):
-    d = env("SIGNOFF_DIR")
-    path = os.path.join(d, name + ".sp")
-    log = os.path.join(d, name + ".log")
-    with open(path, "w") as f:
-        f.write(text)
-    spiceinit(d)
-    try:
-        p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True,
-                           timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"filter_bench: ngspice session {name} timed out after {NGSPICE_TIMEOUT} s")
-    out = p.stdout + p.stderr
-    with open(log, "w") as f:
-        f.write(out)
-    bad = [ln for ln in out.splitlines()
-           if re.search(r"\berror\b|singular|timestep too small|no convergence", ln, re.I)
-           and "warning" not in ln.lower()]
-    if p.returncode != 0 or bad:
-        sys.exit(f"filter_bench: ngspice session {name} failed (exit {p.returncode}): "
-                 + "; ".join(bad[:3]) + f" (see {log})")
-    return out
-
-
 def session(tag, deck, temp, vdd, outputs=(), **kw):
     """One ngspice session of a deck; its records renamed TAG_NAME in the run folder."""
     out = run_ngspice(tag, compose(deck, temp, vdd, **kw))
@@ -167,19 +126,6 @@ def read_cols(path):
     if a.size == 0:
         sys.exit(f"filter_bench: {path} is empty")
     return a
-
-
-def emit(name, value):
-    if value is None or not np.isfinite(value):
-        sys.exit(f"filter_bench: figure {name} was not measured")
-    print(f"{name} = {value:.6g}")
-
-
-def grab(text, name):
-    m = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", text)
-    if not m:
-        sys.exit(f"filter_bench: {name} was not printed by this run")
-    return float(m[-1])
 
 
 def response(tag, code, temp, vdd, ppd=400, nominal=False):
@@ -230,9 +176,7 @@ class Live:
             if ln.strip() == mark:
                 break
             out.append(ln)
-        bad = [ln for ln in out if re.search(r"\berror\b|singular|timestep too small|"
-                                             r"no convergence", ln, re.I)
-               and "warning" not in ln.lower()]
+        bad = bad_lines(out)
         if bad:
             self.close()
             sys.exit(f"filter_bench: ngspice session {self.tag} failed: " + "; ".join(bad[:3]))
@@ -269,13 +213,13 @@ class Live:
         self.log.close()
 
 
-def code_levels(code, vdd):
-    return {f"d{b}": (vdd if (code >> b) & 1 else 0.0) for b in range(4)}
-
-
 def window():
     return proc.guard_window(F_LO, F_HI, DRIFT_LO_PCT, DRIFT_HI_PCT, TESTER_MV,
                              SUPPLY_PCT_PER_MV)
+
+
+# search aim: the window's geometric middle, so the held code's drift is centred (F6)
+F_AIM = proc.window_centre(window())
 
 
 def trim(nominal=False, measure=None, live=None):
@@ -359,6 +303,9 @@ def mode_trim():
         emit("step_pct", pick["step_pct"])
         emit("range_margin_pct", margin)
         emit("span", max(fcs[0], fcs[-1]) / min(fcs[0], fcs[-1]))
+        # the window against this corner's code grid, over every position of its die
+        emit("window_fit_pct", proc.window_fit_pct(window(), fcs))
+        emit("rejected_pct", proc.rejected_share(fcs, F_AIM, window(), rising=True))
     emit("code", code)
     emit("sar_measurements", r["n_measurements"])
     emit("verified", 1 if r["verified"] else 0)
@@ -522,7 +469,8 @@ def mode_psrr():
     # each die in one session: the search, its trimmed response, then filter_psrr.sp's commands
     live = Live("sar", "filter_ac.sp", temp, vdd, vdd)
     try:
-        code = trim(live=live)["code"]
+        die = trim(live=live)
+        code = die["code"]
         r = live.response(code, ppd=400, name="trimmed_filter_ac.txt")
         out = live.do(deck_control("filter_psrr.sp", {"fhz": f"{r['fc_mhz'] * 1e6:.6g}"}))
     finally:
@@ -537,6 +485,8 @@ def mode_psrr():
         live.close()
     _, _, loops = cm_loops(code, temp, vdd)
     emit("code", code)
+    emit("verified", 1 if die["verified"] else 0)
+    emit("fc_trim_mhz", die["fc_mhz"])
     emit("code_nominal", ncode)
     emit("code_dev", abs(code - ncode))
     emit("gain_db", r["gain_db"])

@@ -3,8 +3,6 @@
 import concurrent.futures
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 
@@ -14,7 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import filter_bench  # noqa: E402
+from benchlib import code_levels, emit, env, fail, grab  # noqa: E402
+from benchlib import run_ngspice as _run_ngspice  # noqa: E402
 from olatune import procedure as proc  # noqa: E402
+from olatune.fit import fit_poly, poly_lines, read_unit_record  # noqa: E402
 from olatune.thd import im3_from_record, read_wrdata, thd_from_record  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "gm_unit.osdi")
@@ -43,42 +44,26 @@ UNIT_F1, UNIT_F2 = 9.5e6, 10.5e6     # unit two-tone, as cell_thd
 TONE_AMP = 0.05              # V peak differential, each tone
 FILTER_2T_OFFSET = 0.2e6     # model filter two tones: centre +- 0.2 MHz
 FILTER_2T_GRID = 0.2e6       # centre on a 0.2 MHz grid (a common period of 2.5 or 5 us)
-NOISE_DBC = -110.0           # numerical floor of a harmonic record at RELTOL (fit weights)
 MERGE_V = 1e-3               # kinds whose input and output CMs agree this well share a fit
 GCM = 50e-6                  # S, each model unit's output CM hold, each side
 R_SRC = 500.0                # per leg, as filter_bench's fixture
 C_LOAD = "50f"
 V_CM_IN = 1.1
-NGSPICE_TIMEOUT = 1500
 T0 = time.time()
-
-
-def fail(msg):
-    sys.exit(f"model_bench: {msg}")
-
-
-def env(name):
-    v = os.environ.get(name)
-    if v is None:
-        fail(f"{name} is not set (run it through signoff)")
-    return v
 
 
 def log(msg):
     print(f"model_bench [{time.time() - T0:6.1f} s]: {msg}", file=sys.stderr, flush=True)
 
 
-def emit(name, value):
-    if value is None or not np.isfinite(value):
-        fail(f"figure {name} was not measured")
-    print(f"{name} = {value:.6g}", flush=True)
+def run_ngspice(name, text, files=()):
+    """Run one deck in $SIGNOFF_DIR, one thread; fail on any error or a missing record."""
+    return _run_ngspice(name, text, files, also="unknown parameter|could not", log=log)
 
 
-def grab(text, name):
-    m = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", text)
-    if not m:
-        fail(f"{name} was not printed by this run")
-    return float(m[-1])
+def unit_record(name, fc, groups, signs=False):
+    return read_unit_record(os.path.join(env("SIGNOFF_DIR"), name), fc, [g[0] for g in groups],
+                            FIT_AMPS, PERIODS, (UNIT_F1, UNIT_F2), signs)
 
 
 def check_osdi():
@@ -86,45 +71,6 @@ def check_osdi():
         fail(f"{os.path.relpath(OSDI, ROOT)} is missing: run make model")
     if os.path.getmtime(VA) > os.path.getmtime(OSDI):
         fail(f"{os.path.relpath(OSDI, ROOT)} is older than model/gm_unit.va: run make model")
-
-
-def run_ngspice(name, text, files=()):
-    """Run one deck in $SIGNOFF_DIR, one thread; fail on any error or a missing record."""
-    d = env("SIGNOFF_DIR")
-    path = os.path.join(d, name + ".sp")
-    logf = os.path.join(d, name + ".log")
-    for f in files:
-        p = os.path.join(d, f)
-        if os.path.exists(p):
-            os.remove(p)
-    with open(path, "w") as f:
-        f.write(text)
-    filter_bench.spiceinit(d)
-    t = time.time()
-    try:
-        p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True,
-                           timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice session {name} timed out after {NGSPICE_TIMEOUT} s")
-    out = p.stdout + p.stderr
-    with open(logf, "w") as f:
-        f.write(out)
-    bad = [ln for ln in out.splitlines()
-           if re.search(r"\berror\b|singular|timestep too small|no convergence|"
-                        r"unknown parameter|could not", ln, re.I)
-           and "warning" not in ln.lower()]
-    if p.returncode != 0 or bad:
-        fail(f"ngspice session {name} failed (exit {p.returncode}): "
-             + "; ".join(bad[:3]) + f" (see {logf})")
-    for f in files:
-        if not os.path.exists(os.path.join(d, f)):
-            fail(f"ngspice session {name} did not write {f} (see {logf})")
-    log(f"ngspice {name}: {time.time() - t:.1f} s")
-    return out
-
-
-def code_levels(code, vdd):
-    return {f"d{b}": (vdd if (code >> b) & 1 else 0.0) for b in range(4)}
 
 
 def tran_line(f0, tstop, ppp=PPP):
@@ -234,94 +180,7 @@ def transistor_units(code, temp, vdd, fc, cms, groups):
                  "tau": math.tan(math.radians(-ph)) / w,
                  "gin": grab(out, f"{g}_gin_raw"), "cin": grab(out, f"{g}_cin_raw"),
                  "go": grab(out, f"{g}_go_raw"), "cout": grab(out, f"{g}_cout_raw")}
-    return ac, read_unit_record("fit_unit.txt", fc, groups, signs=True)
-
-
-def line_sign(t, y, v, fc, k, size):
-    """The sign of y's line at k fc against v^k (v the drive, a sine at fc): -1 when y holds
-    -c v^k (adding c v^k, c of the line's size, cancels the line), +1 when it holds +c v^k.
-
-    Returns (sign, ratio): ratio, the smaller residual line over the larger, tells how clear
-    the call is (0 for a line in phase, 1 for one in quadrature)."""
-    amp = float(np.max(np.abs(v)))
-    c = (2 ** (k - 1)) * size / amp ** k     # v^k = A^k / 2^(k-1) sin(k wt) + lower lines
-    idx = k - 2
-    plus = thd_from_record(t, y + c * v ** k, fc, PERIODS, 5)["harmonics"][idx]
-    minus = thd_from_record(t, y - c * v ** k, fc, PERIODS, 5)["harmonics"][idx]
-    return (-1.0 if plus < minus else 1.0), min(plus, minus) / max(plus, minus)
-
-
-def read_unit_record(name, fc, groups, signs=False):
-    """Per group: the THD dicts at each fit amplitude (lines up to the 5th) and the IM3 dict;
-    with signs, each tone record also carries the signs of its 3rd and 5th lines."""
-    t, y = read_wrdata(os.path.join(env("SIGNOFF_DIR"), name), len(groups) * (len(FIT_AMPS) + 1))
-    res, c = {}, 0
-    for g, _, _, _ in groups:
-        res[g] = {"tone": [], "im3": None}
-        for amp in FIT_AMPS:
-            r = thd_from_record(t, y[:, c], fc, PERIODS, 5)
-            if not r["fund_is_largest"]:
-                fail(f"{name}, {g} at {amp * 1e3:.0f} mV: the fundamental is not the largest line")
-            if signs:
-                v = amp * np.sin(2 * math.pi * fc * t)
-                r["s3"], r["s3_ratio"] = line_sign(t, y[:, c], v, fc, 3, r["harmonics"][1])
-                r["s5"], r["s5_ratio"] = line_sign(t, y[:, c], v, fc, 5, r["harmonics"][3])
-            res[g]["tone"].append(r)
-            c += 1
-        res[g]["im3"] = im3_from_record(t, y[:, c], UNIT_F1, UNIT_F2)
-        c += 1
-    return res
-
-
-
-def fit_poly(amps, recs):
-    """g1, b2, a3, a5 of i = (g1 + b2 <v^2>) v - a3 v^3 - a5 v^5 from the lines at f, 3f, 5f
-    over amplitude (<v^2> the slow mean square, A^2 / 2 once settled).
-
-    For v = A sin wt:  I1 = g1 A + 1/2 b2 A^3 - 3/4 a3 A^3 - 5/8 a5 A^5,
-    I3 = -(1/4 a3 A^3 + 5/16 a5 A^5),
-    I5 = -1/16 a5 A^5, the 3rd and 5th lines signed against v^3 and v^5 (line_sign).
-    a3 and a5: weighted least squares over the 3rd and 5th lines, each line's error over the
-    unit's whole distortion at that amplitude (hypot(I3, I5), plus a floor NOISE_DBC under
-    the fundamental for the record's numerical floor), so that every amplitude counts alike in
-    dB and each line by its share of the THD; a 5th line under the floor is left out. (A static
-    polynomial cannot hold the unit's HD3 and HD5 together: its HD5 is several times what the
-    growth of its HD3 allows, so the fit follows HD3, which sets the THD.) g1 and b2: least
-    squares over the fundamentals (each over its own size), the polynomial's compression taken
-    off: with the tail loops settled the unit's fundamental grows with amplitude where the
-    polynomial alone would compress it, and b2 holds that (the stretch row's 250 mV THD of the
-    model filter moves by 3 dB with it at tt)."""
-    A = np.asarray(amps, float)
-    I1 = np.array([r["fund"] for r in recs])
-    I3 = np.array([r["harmonics"][1] for r in recs])
-    I5 = np.array([r["harmonics"][3] for r in recs])
-    s3 = np.array([r["s3"] for r in recs])
-    s5 = np.array([r["s5"] for r in recs])
-    floor = 10 ** (NOISE_DBC / 20) * I1
-    scale = np.hypot(I3, I5) + floor
-    use5 = I5 > floor
-    m_h = np.vstack([np.column_stack([-0.25 * A ** 3, -0.3125 * A ** 5]),
-                     np.column_stack([0 * A, -0.0625 * A ** 5])[use5]])
-    rhs = np.concatenate([s3 * I3, (s5 * I5)[use5]])
-    w_h = 1.0 / np.concatenate([scale, scale[use5]])
-    (a3, a5), *_ = np.linalg.lstsq(m_h * w_h[:, None], rhs * w_h, rcond=None)
-    res_h = float(np.sum(((m_h @ np.array([a3, a5]) - rhs) * w_h) ** 2))
-    lin = I1 + 0.75 * a3 * A ** 3 + 0.625 * a5 * A ** 5
-    m1 = np.column_stack([A, 0.5 * A ** 3]) / I1[:, None]
-    (g1, b2), *_ = np.linalg.lstsq(m1, lin / I1, rcond=None)
-    fund_err = (m1 @ np.array([g1, b2]) - lin / I1)
-    return {"g1": float(g1), "b2": float(b2), "a3": float(a3), "a5": float(a5),
-            "residual": res_h, "fund_err_max": float(np.max(np.abs(fund_err))),
-            # the 3rd line's phase against a memoryless cubic: tan(phi/2) = ratio (line_sign)
-            "hd3_phase_deg": float(max(2 * math.degrees(math.atan(r["s3_ratio"])) for r in recs)),
-            "s5_used": int(np.sum(use5))}
-
-
-def poly_lines(p, A):
-    """Predicted magnitudes of the lines at f, 3f, 5f of the fitted model at A, settled."""
-    g1, b2, a3, a5 = p["g1"], p["b2"], p["a3"], p["a5"]
-    return (abs(g1 * A + 0.5 * b2 * A ** 3 - 0.75 * a3 * A ** 3 - 0.625 * a5 * A ** 5),
-            abs(0.25 * a3 * A ** 3 + 0.3125 * a5 * A ** 5), abs(0.0625 * a5 * A ** 5))
+    return ac, unit_record("fit_unit.txt", fc, groups, signs=True)
 
 
 def db(x):
@@ -351,7 +210,7 @@ def model_units(fc, groups, params):
               "set wr_singlescale", tran_line(fc, unit_tstop(fc, MODEL_SETTLE_S)),
               f"wrdata model_unit.txt {' '.join(vecs)}", ".endc", ".end", ""]
     run_ngspice("model_unit", "\n".join(lines), ["model_unit.txt"])
-    return read_unit_record("model_unit.txt", fc, groups)
+    return unit_record("model_unit.txt", fc, groups)
 
 
 

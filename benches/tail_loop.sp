@@ -17,15 +17,15 @@ voutp outp 0 1.1
 voutn outn 0 1.1
 * the unit from its children; the probe breaks cell a's sense net
 xcasc vcasc vbias vdd 0 gm_casc
-xref vref vtn vcasc vdd 0 gm_ref
+xref vref vsrc vtn vcasc vdd 0 gm_ref
 xpa inp inn outp pa sax vdd 0 vcasc gm_pair
 vprobe sax say dc 0 ac 0
 iprobe 0 sax dc 0 ac 0
 vz pt pa dc 0
 iz 0 pt dc 0 ac 0
-xta pt say vcm vref vtn vdd 0 gm_tail
+xta pt say vcm vref vsrc vtn vdd 0 gm_tail
 xpb inn inp outn pb sb vdd 0 vcasc gm_pair
-xtb pb sb vcm vref vtn vdd 0 gm_tail
+xtb pb sb vcm vref vsrc vtn vdd 0 gm_tail
 .control
 * trimmed g_d at 10 MHz: 23.6 uS times the corner's mim ratio (0.206 pF nominal)
 alter @vct[acmag] = 1

@@ -23,13 +23,13 @@ voutp outp 0 1.1
 voutn outn 0 1.1
 * the unit from its children, ammeters between pairs and tails
 xcasc vcasc vbias vdd 0 gm_casc
-xref vref vtn vcasc vdd 0 gm_ref
+xref vref vsrc vtn vcasc vdd 0 gm_ref
 xpa inp inn outp pa sa vdd 0 vcasc gm_pair
 vma pa pat dc 0
-xta pat sa vcm vref vtn vdd 0 gm_tail
+xta pat sa vcm vref vsrc vtn vdd 0 gm_tail
 xpb inn inp outn pb sb vdd 0 vcasc gm_pair
 vmb pb pbt dc 0
-xtb pbt sb vcm vref vtn vdd 0 gm_tail
+xtb pbt sb vcm vref vsrc vtn vdd 0 gm_tail
 .control
 op
 let ra = i(vma)/(2*3.449e-6)

@@ -22,6 +22,7 @@ proc v2 {x y} { c m2 $x $y 0.28 0.38; c m3 $x $y 0.34 0.34; c m3c $x $y 0.28 0.2
 proc v3 {x y} { c m3 $x $y 0.32 0.38; c m4 $x $y 0.34 0.34; c via3 $x $y 0.32 0.32 }
 proc v13 {x y} { v1 $x $y; v2 $x $y }
 proc v14 {x y} { v1 $x $y; v2 $x $y; v3 $x $y; c m3 $x $y 0.5 0.5 }
+proc v24 {x y} { v2 $x $y; v3 $x $y; c m3 $x $y 0.5 0.5 }
 proc hw {layer y x1 x2 {w 0}} {
     if {$w == 0} { set w [dict get {m1 0.23 m2 0.2 m3 0.34 m4 0.34} $layer] }
     r $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}]
@@ -53,12 +54,13 @@ proc fet {name gen x y w l s args} {
         sx [expr {$x-$s*$off}] dx [expr {$x+$s*$off}] gy [expr {$w/2.0+0.275}]]
 }
 # strip end: via, metal 2 to y2, via to its track
-proc strip {d which end y2 {m3 1} {inset 0.16}} {
+proc strip {d which end y2 {m3 1} {inset 0.16} {off 0}} {
     set x [dict get $d [expr {$which eq "s" ? "sx" : "dx"}]]
     set y0 [dict get $d y]
     set h [expr {[dict get $d w]/2.0-$inset}]
     set y [expr {$end eq "top" ? $y0+$h : $y0-$h}]
     v1 $x $y
+    set x [expr {$x+$off}]
     vw m2 $x $y $y2
     if {$m3} { v2 $x $y2; lappend ::trk($y2) $x }
 }
@@ -79,8 +81,32 @@ proc tracks {extra} {
     }
     array unset ::trk
 }
-proc ntap {x y} {
-    c nsd $x $y 0.41 0.41; c nsc $x $y 0.17 0.17; c li $x $y 0.17 0.33; c mcon $x $y 0.17 0.17; c m1 $x $y 0.23 0.29
+# mirror drain over to its cascode's source
+proc casc {up dn} {
+    global y3
+    set dx [dict get $up dx]
+    set sx [dict get $dn sx]
+    set s [expr {$sx > $dx ? 1 : -1}]
+    set yd [expr {[dict get $up y]-[dict get $up w]/2.0+0.26}]
+    v1 $dx $yd
+    v1 $sx [expr {$y3+0.84}]
+    r m2 [expr {$dx-$s*0.13}] [expr {$yd-0.16}] [expr {$sx+$s*0.13}] [expr {$yd+0.16}]
+    vw m2 $sx [expr {$y3+0.68}] $yd 0.26
+    c m1 [dict get $dn x] [expr {$y3+1.32}] 0.45 0.23
+}
+# mirror row device, gate contact below only: its diffusion sits 0.18 um above the cell's centre
+proc mfet {name x s args} {
+    global y4 wm lm mstrip
+    set d [fet $name pfet_01v8 $x [expr {$y4-0.18}] $wm $lm $s topc 0 {*}[dict get $mstrip $s] {*}$args]
+    dict set d y $y4
+    return $d
+}
+# follower-source device by its diffusion centre, gate contact below only
+proc sfet {name x yd s args} {
+    global mstrip
+    set d [fet $name pfet_01v8 $x [expr {$yd-0.18}] 6.8 0.85 $s topc 0 {*}[dict get $mstrip $s] viagt 0 viagb 0 {*}$args]
+    dict set d y $yd
+    return $d
 }
 proc pin {name layer x y {a 0.34}} {
     c $layer $x $y $a $a
@@ -103,7 +129,7 @@ proc devll {name gen x y hx hy args} {
 }
 proc ota_miller_draw {} {
     load ota_miller -force
-    set pf {sky130_fd_pr__pfet_01v8 6.715 3.655 w 6 l 12 nf 1 viagb 100 botc 0}
+    set pf {sky130_fd_pr__pfet_01v8 7.15 3.655 w 6 l 3 nf 4 viagb 100 botc 0}
     set nf {sky130_fd_pr__nfet_01v8 8.715 1.13 w 1 l 16 nf 1 viagb 100 botc 0}
 
     # caps, plate tops level at 22.4
@@ -122,7 +148,7 @@ proc ota_miller_draw {} {
     lassign [devll xm5b {*}[linsert $nf 1 $xr $y5]] x5b y5
     lassign [devll xm3 {*}[linsert $nf 1 $xl $y3]] x3 y3
     lassign [devll xm4 {*}[linsert $nf 1 $xr $y3]] x4 y3
-    set pl 6.98; set pr 20.94
+    set pl 7.415; set pr 22.245
     lassign [devll xm6a {*}[linsert $pf 1 $pl $y6]] x6a y6
     lassign [devll xm6b {*}[linsert $pf 1 $pr $y6]] x6b y6
     lassign [devll xm1 {*}[linsert $pf 1 $pl $y1]] x1 y1
@@ -133,14 +159,17 @@ proc ota_miller_draw {} {
     set xvdd [expr {$x1-5.0}]
     set xinn [expr {$x1-2.5}]
     set xinp [expr {$x2-2.5}]
-    set xa 14.0
-    set xd 28.6
+    set xa 14.83
+    set xd 29.9
     set xout 37.5
     set xvss 44.3
 
-    # sources to rings
+    # four fingers a device: outer and middle strips vdd, the other two the drain
     foreach x [list $x1 $x2 $x6a $x6b] y [list $y1 $y1 $y6 $y6] {
-        r m1 [expr {$x-6.26}] [expr {$y-3.6}] [expr {$x-6.03}] [expr {$y-3.18}]
+        foreach k {-1 0 1} {
+            set xs [expr {$x+$k*6.58}]
+            r m1 [expr {$xs-0.115}] [expr {$y-3.6}] [expr {$xs+0.115}] [expr {$y-3.18}]
+        }
     }
     foreach x [list $x3 $x4 $x5a $x5b] y [list $y3 $y3 $y5 $y5] {
         r m1 [expr {$x-8.26}] [expr {$y-1.1}] [expr {$x-8.03}] [expr {$y-0.655}]
@@ -148,7 +177,7 @@ proc ota_miller_draw {} {
 
     # vdd
     foreach y [list $y1 $y6] {
-        hw m1 [expr {$y-3.655}] [expr {$x1-6.69}] [expr {$x2+6.69}]
+        hw m1 [expr {$y-3.655}] [expr {$x1-7.0}] [expr {$x2+7.0}]
         v1 $xvdd [expr {$y-3.655}]
     }
     vw m2 $xvdd [expr {$y6-3.655}] $ytop 0.4
@@ -162,10 +191,12 @@ proc ota_miller_draw {} {
     v2 $xvss [expr {$yv-0.2}]
     vw m2 $xvss [expr {$yv-0.4}] $ytop 0.4
 
-    # inn, inp
+    # inn, inp: each gate bar joins its fingers
     set g6 [expr {$y6+3.14}]
     set g1 [expr {$y1+3.14}]
-    hw m1 $g6 [expr {$x6a+5.9}] [expr {$x6b-5.9}]
+    hw m1 $g6 [expr {$x6a-6.3}] [expr {$x6b+6.3}]
+    hw m1 $g1 [expr {$x1-6.3}] [expr {$x1+6.3}]
+    hw m1 $g1 [expr {$x2-6.3}] [expr {$x2+6.3}]
     v1 $xinn $g6
     v1 $xinn $g1
     vw m2 $xinn $g6 $ytop 0.3
@@ -174,8 +205,9 @@ proc ota_miller_draw {} {
 
     # a
     set dp [expr {$y1-0.18}]
-    v1 [expr {$x1+6.145}] $dp
-    hw m2 $dp [expr {$x1+6.145}] $xa 0.3
+    foreach k {-1 1} { v13 [expr {$x1+$k*3.29}] $dp }
+    hw m3 $dp [expr {$x1-3.29}] $xa
+    v2 $xa $dp
     vw m2 $xa $yv $dp 0.3
     set dn [expr {$y3-0.155}]
     v2 $xa $dn
@@ -191,11 +223,11 @@ proc ota_miller_draw {} {
     r m4 [expr {$xa-0.4}] [expr {$ccy+9.155-0.5}] [expr {$xa+0.4}] [expr {$yv+0.2}]
 
     # d
-    set dp2 [expr {$y1-0.18}]
-    v1 [expr {$x2+6.145}] $dp2
-    hw m2 $dp2 [expr {$x2+6.145}] $xd 0.3
+    foreach k {-1 1} { v13 [expr {$x2+$k*3.29}] $dp }
+    hw m3 $dp [expr {$x2-3.29}] $xd
+    v2 $xd $dp
     set g3 [expr {$y3+0.62}]
-    vw m2 $xd $g3 $dp2 0.3
+    vw m2 $xd $g3 $dp 0.3
     v1 $xd $g3
     hw m1 $g3 [expr {$x3+7.9}] [expr {$x4-7.9}]
     r m1 [expr {$x3+7.9}] [expr {$y3+0.2}] [expr {$x3+8.26}] [expr {$y3+0.735}]
@@ -203,9 +235,9 @@ proc ota_miller_draw {} {
     # out
     set d6 [expr {$y6-0.18}]
     set d5 [expr {$y5-0.155}]
-    foreach x [list [expr {$x6a+6.145}] [expr {$x6b+6.145}]] { v1 $x $d6; v2 $x $d6 }
+    foreach x [list $x6a $x6b] { foreach k {-1 1} { v13 [expr {$x+$k*3.29}] $d6 } }
     foreach x [list [expr {$x5a+8.145}] [expr {$x5b+8.145}]] { v1 $x $d5; v2 $x $d5 }
-    hw m3 $d6 [expr {$x6a+6.145}] $xout
+    hw m3 $d6 [expr {$x6a-3.29}] $xout
     hw m3 $d5 [expr {$x5a+8.145}] $xout
     v2 $xout $d6
     v2 $xout $d5
@@ -218,16 +250,18 @@ proc ota_miller_draw {} {
     r m4 [expr {$ccx+9.78}] [expr {$ccy-1.0}] [expr {$clx-11.535+0.5}] [expr {$ccy+1.0}]
 
     foreach p {inp inn out vdd vss} x [list $xinp $xinn $xout $xvdd $xvss] { pin $p m2 $x $ypin 0.4 }
+    set ::ota_pins [list $xvdd $xinn $xinp $xout $xvss]
     save ota_miller
 }
 
 # row and track heights, um
-set y4 0.0
+set y4 6.0
 set y3 -6.66
-set tsense -9.4
-set tout -10.1
+set tsense -8.4
+set tvref -9.0
+set tvsrc -10.1
 set ty -10.8
-set tvref -11.5
+set tout -11.5
 set y2 -13.2
 set tind -15.0
 set tino -15.7
@@ -244,75 +278,81 @@ set tvref0 -32.4
 set tsf -33.1
 set tvdd0 -33.8
 set tvss0 -34.5
-set xcxy 8.7
 set xo 8.0
 set yo -81.865
+# mirror device; the vdd bar on the mirror rings' top
+set wm 20
+set lm 0.4
+set yvdd [expr {$y4+$wm/2.0+0.475}]
+# strips in local interconnect, metal 1 only where they leave: sources up, drains down
+# (the generator's drain strip is the left one)
+set mstrip {1 {viadrn -3 viasrc +3} -1 {viasrc -3 viadrn +3}}
+set xcxy [expr {$yvdd+4.47}]
 
 proc draw_half {} {
-    global y4 y3 tsense tout ty tvref y2 tind tino tvcm tp tq ty1 tz tcross yb tg tvtn tvref0 tsf tvdd0 tvss0 xcxy xo yo
+    global y4 y3 tsense tout ty tvsrc y2 tind tino tvcm tp tq ty1 tz tcross yb tg tvtn tvref0 tsf tvdd0 tvss0 xcxy xo yo wm yvdd mstrip
     load gm_half -force
 
-    # mirror row: sense diode, mirror, three follower sources
-    set m3 [fet m3 pfet_01v8 3.42 $y4 6.8 0.85 1 viagt 100 viagb 0]
-    set m4 [fet m4 pfet_01v8 5.70 $y4 6.8 0.85 1 viagt 0 viagb 0]
-    set mb {}
-    foreach k {1 2 3} x {7.98 10.26 12.54} t {100 0 100} {
-        lappend mb [fet mb$k pfet_01v8 $x $y4 6.8 0.85 1 viagt $t viagb 0]
-    }
-    hw m1 [expr {$y4+4.23}] 2.28 14.7
+    # mirror row: sense diode, mirror
+    set m3 [mfet m3 2.745 1 viagt 100 viagb 0]
+    set m4 [mfet m4 4.575 1 viagt 0 viagb 0]
+    # follower sources 0.57 um off the taller rings: two low, one above
+    set mb [list [sfet mb1 7.2 -0.6 -1] [sfet mb2 9.48 -0.6 -1] [sfet mb3 9.48 7.51 -1]]
+    hw m1 $yvdd 1.83 13.2
     foreach d [concat [list $m3 $m4] $mb] {
-        strip $d s top [expr {$y4+4.23}] 0
-        v1 [dict get $d sx] [expr {$y4+4.23}]
+        strip $d s top $yvdd 0
+        v1 [dict get $d sx] $yvdd
     }
-    # cascode row, each device 0.7 um out from its mirror so the lines pass
-    set m3c [fet m3c pfet_01v8 4.12 $y3 2 0.15 1 viagt 0 viagb 0]
-    set m4c [fet m4c pfet_01v8 6.40 $y3 2 0.15 1 viagt 0 viagb 0]
-    foreach up [list $m3 $m4] dn [list $m3c $m4c] {
-        set xa [expr {[dict get $dn sx]-0.13}]
-        set xb [expr {[dict get $up dx]+0.1}]
-        r m2 $xa [expr {$y3+0.68}] $xb [expr {$y4-3.08}]
-        v1 [dict get $up dx] [expr {$y4-3.24}]
-        v1 [dict get $dn sx] [expr {$y3+0.84}]
-        c m1 [dict get $dn x] [expr {$y3+1.32}] 0.45 0.23
-    }
-    r nwell 0 [expr {$y3-2.095}] 15.0 [expr {$y4+4.495}]
-    ntap 14.5 3.0
-    vw m1 14.5 3.0 [expr {$y4+4.23}]
+    # cascode row in the mirrors' well, no rings; each 1 um out from its mirror
+    set m3c [fet m3c pfet_01v8 3.745 $y3 2 0.15 1 guard 0 {*}[dict get $mstrip 1]]
+    set m4c [fet m4c pfet_01v8 5.575 $y3 2 0.15 1 guard 0 {*}[dict get $mstrip 1]]
+    casc $m3 $m3c
+    casc $m4 $m4c
+    r nwell 0 [expr {$y3-2.095}] 12.3 [expr {$yvdd+0.265}]
     # vcascode bar on the lower gate contacts
-    hw m1 [expr {$y3-1.32}] 0 6.6
-    # sense: both mirror gates and the diode cascode's drain
-    gate $m3 bot $tsense
-    gate $m4 bot $tsense
-    strip $m3c d bot $tsense
+    hw m1 [expr {$y3-1.32}] 0 5.9
+    # sense: one bar under both mirror gates, one line down through the diode cascode's drain
+    set yg [expr {$y4-$wm/2.0-0.32}]
+    hw m1 $yg [expr {[dict get $m3 x]-0.18}] [expr {[dict get $m4 x]+0.18}]
+    set xn [dict get $m3c dx]
+    v1 $xn $yg
+    v1 $xn [expr {$y3-0.84}]
+    vw m2 $xn $yg $tsense; v24 $xn $tsense; lappend ::snk $xn
     strip $m4c d bot $tout
-    foreach d $mb {
-        gate $d bot $tvref
-        strip $d d bot $ty
-    }
+    # vsrc: one bar under the low gates, one line down through both outer gates
+    hw m1 -4.32 7.02 9.66
+    v1 9.48 -4.32; v1 9.48 3.79
+    vw m2 9.48 3.79 $tvsrc; v2 9.48 $tvsrc; lappend ::trk($tvsrc) 9.48
+    foreach d $mb m {1 1 0} { strip $d d bot $ty $m 0.26 }
 
-    # accumulation capacitor on x, in its own well
-    set cx [fet cx pfet_01v8 6.0 $xcxy 3.5 4 1 viagt 0 viagb 100]
+    # accumulation capacitor on x, in its own well, 1.27 um clear of r3's
+    set xcx [expr {[dict get $m3 dx]+2.645}]
+    set cx [fet cx pfet_01v8 $xcx $xcxy 3.57 4 1 viagt 0 viagb 100]
     foreach k {s d} {
         strip $cx $k bot [expr {$xcxy-2.58}] 0
         v1 [dict get $cx ${k}x] [expr {$xcxy-2.58}]
     }
-    v1 [dict get $m3 dx] [expr {$y4+3.24}]
-    vw m2 [dict get $m3 dx] [expr {$y4+3.24}] [expr {$xcxy-2.58}]
+    set ytd [expr {$y4+$wm/2.0-0.16}]
+    c mcon [dict get $m3 dx] $ytd 0.17 0.17
+    v1 [dict get $m3 dx] $ytd
+    vw m2 [dict get $m3 dx] $ytd [expr {$xcxy-2.58}]
     v1 [dict get $m3 dx] [expr {$xcxy-2.58}]
-    gate $cx bot [expr {$y4+4.23}] 0
-    v1 6.0 [expr {$y4+4.23}]
+    hw m1 [expr {$xcxy-2.58}] [dict get $m3 dx] [dict get $cx sx]
+    gate $cx bot $yvdd 0
+    v1 $xcx $yvdd
 
     # pair row: dummy, follower, pair, follower, dummy
-    set xs {1.515 3.945 6.375 8.805 11.235 13.665}
+    set xs {2.015 4.445 6.875 9.305 11.735 14.165}
     foreach n {d0 f1 m1 m2 f2 d1} x $xs t {100 0 100 0 100 0} {
         set $n [fet $n nfet_01v8_lvt $x $y2 0.42 1 1 viagb $t viagt 0]
     }
-    hw m1 [expr {$y2-0.995}] 0 15.1
+    hw m1 [expr {$y2-0.995}] 0 15.4
     foreach d [list $d0 $d1] {
         set x [dict get $d x]
         r m1 [expr {$x-0.76}] [expr {$y2-0.995}] [expr {$x+0.76}] [expr {$y2+0.21}]
     }
-    strip $m1 d top $tsense
+    strip $m1 d top $tsense 0
+    v24 [dict get $m1 dx] $tsense; lappend ::snk [dict get $m1 dx]
     strip $m2 d top $tout
     strip $f1 d top $ty
     strip $f2 d top $ty
@@ -333,18 +373,29 @@ proc draw_half {} {
         v1 $x [expr {$ry+3.8}]; vw m2 $x [expr {$ry+3.8}] $t; v2 $x $t; lappend ::trk($t) $x
     }
     r m1 2.47 [expr {$ry-3.2}] 5.01 [expr {$ry-2.8}]
-    set ms [fet ms nfet_01v8 8.415 [expr {$yb+4.785}] 8 0.5 1 viagb 100 viagt 0]
-    set mn [fet mn nfet_01v8 11.165 [expr {$yb+1.285}] 1 1 1 viagb 100 viagt 0]
-    set ml1 [fet ml1 nfet_01v8 15.665 [expr {$yb+1.785}] 2 4 1 viagb 100 viagt 0]
-    set ml2 [fet ml2 nfet_01v8 21.095 [expr {$yb+1.785}] 2 4 1 viagb 0 viagt 0]
-    hw m1 $yb 1.2 23.81
+    # shunt in two fingers: drain strip in the middle, gates joined over it
+    set ms [fet ms nfet_01v8 8.81 [expr {$yb+4.785}] 8 0.5 1 viagb 100 viagt 0 nf 2]
+    set xms [dict get $ms x]
+    set mn [fet mn nfet_01v8 11.955 [expr {$yb+1.285}] 1 1 1 viagb 100 viagt 0]
+    set ml1 [fet ml1 nfet_01v8 16.455 [expr {$yb+1.785}] 2 4 1 viagb 100 viagt 0]
+    set ml2 [fet ml2 nfet_01v8 21.885 [expr {$yb+1.785}] 2 4 1 viagb 0 viagt 0]
+    hw m1 $yb 1.2 24.6
+    dict set ms dx $xms
     strip $ms d top $tq 1 0.4
-    gate $ms top $ty1
+    set gy [expr {$yb+4.785+4.275}]
+    hw m1 $gy [expr {$xms-0.625}] [expr {$xms+0.625}]
+    v1 [expr {$xms-0.395}] $gy
+    vw m2 [expr {$xms-0.395}] $gy $ty1; v2 [expr {$xms-0.395}] $ty1; lappend ::trk($ty1) [expr {$xms-0.395}]
     strip $mn d top $ty1
     strip $mn s top $tz
     strip $ml1 d top $tz
     strip $ml2 d top $tz
-    foreach d [list $ms $ml1 $ml2] {
+    foreach k {-1 1} {
+        dict set ms sx [expr {$xms+$k*0.79}]
+        strip $ms s bot $yb 0
+        v1 [dict get $ms sx] $yb
+    }
+    foreach d [list $ml1 $ml2] {
         strip $d s bot $yb 0
         v1 [dict get $d sx] $yb
     }
@@ -354,35 +405,39 @@ proc draw_half {} {
 
     # sense filter resistor beside the mirror rows, its ends down at the sense track
     # (no ring of its own: it sits in the mirror rows' well, body on vdd)
-    dev xrf sky130_fd_pr__res_high_po_0p35 28.38 -1.0 l 18 nx 30 snake 1 guard 0
-    r nwell 14.8 -11.0 41.6 9.0
-    foreach x {16.345 40.415} { c mcon $x -8.6 0.17 0.17; v1 $x -8.6 }
-    vw m2 16.345 -8.6 $tsense; v2 16.345 $tsense; lappend ::trk($tsense) 16.345
-    vw m2 40.415 -8.6 $tsf; v2 40.415 $tsf; lappend ::trk($tsf) 40.415
+    dev xrf sky130_fd_pr__res_high_po_0p35 24.23 -1.0 l 18 nx 30 snake 1 guard 0
+    r nwell 10.8 -11.0 37.5 9.0
+    foreach x {12.195 36.265} { c mcon $x -8.6 0.17 0.17; v1 $x -8.6 }
+    vw m2 12.195 -8.6 $tsense; v24 12.195 $tsense; lappend ::snk 12.195
+    # sense track on metal 4, away from the substrate and the lines it crosses
+    set xn [lsort -real $::snk]
+    hw m4 $tsense [expr {[lindex $xn 0]-0.17}] [expr {[lindex $xn end]+0.17}]
+    unset ::snk
+    vw m2 36.265 -8.6 $tsf; v2 36.265 $tsf; lappend ::trk($tsf) 36.265
 
     # op-amp of the tail loop, its pins up to the channel
     box 0 0 0 0
     getcell ota_miller child 0 0 parent ${xo}um ${yo}um
     set ytop [expr {$yo+46.865-0.2}]
-    foreach {px t} [list 1.98 $tvdd0 4.48 $tvref0 18.44 $tsf 37.5 $tg 44.3 $tvss0] {
+    foreach px $::ota_pins t [list $tvdd0 $tvref0 $tsf $tg $tvss0] {
         set x [expr {$xo+$px}]
         vw m2 $x $ytop $t; v2 $x $t; lappend ::trk($t) $x
     }
     # vss: op-amp and tail row; pair row over metal 4
-    vw m2 23.5 $tvss0 $yb; v2 23.5 $tvss0; v1 23.5 $yb; lappend ::trk($tvss0) 23.5
+    vw m2 24.29 $tvss0 $yb; v2 24.29 $tvss0; v1 24.29 $yb; lappend ::trk($tvss0) 24.29
     v14 14.9 $yb; v14 14.9 [expr {$y2-0.995}]; vw m4 14.9 $yb [expr {$y2-0.995}]
     # vdd: mirror rows' bar down to the op-amp's channel over metal 4
-    v14 13.9 [expr {$y4+4.23}]; vw m4 13.9 [expr {$y4+4.23}] $tvdd0; v3 13.9 $tvdd0; lappend ::trk($tvdd0) 13.9
+    v14 13.0 $yvdd; vw m4 13.0 $yvdd $tvdd0; v3 13.0 $tvdd0; lappend ::trk($tvdd0) 13.0
 
     # channel tracks; the inputs stop short of the axis, where they cross
-    tracks [list $tind 1.3 $tino 1.3 $tvcm 0 $tvref 0 $ty 15.6 $ty1 15.6 $tvtn 0 $tvref0 0 $tvdd0 0 $tvss0 0]
+    tracks [list $tind 1.3 $tino 1.3 $tvcm 0 $tvsrc 0 $ty 15.6 $ty1 15.6 $tvtn 0 $tvref0 0 $tvdd0 0 $tvss0 0]
     vw m2 15.6 $ty $ty1; v2 15.6 $ty; v2 15.6 $ty1
     save gm_half
 }
 
 
 proc draw_top {} {
-    global y4 y3 tsense tout ty tvref y2 tind tino tvcm tp tq ty1 tz tcross yb tg tvtn tvref0 tsf tvdd0 tvss0
+    global y4 y3 tsense tout ty tvref tvsrc y2 tind tino tvcm tp tq ty1 tz tcross yb tg tvtn tvref0 tsf tvdd0 tvss0 yvdd mstrip
     load gm_cell -force
     # cell b on the right, cell a mirrored on the left
     box 0 0 0 0
@@ -390,28 +445,37 @@ proc draw_top {} {
     getcell gm_half child 0 0 parent 0 0 h
 
     # the units' reference: two cascoded copies of the sense diode between the two cells
-    set r1 [fet r1 pfet_01v8 -1.14 $y4 6.8 0.85 -1 viagt 0 viagb 0]
-    set r2 [fet r2 pfet_01v8 1.14 $y4 6.8 0.85 1 viagt 0 viagb 0]
-    set r1c [fet r1c pfet_01v8 -1.84 $y3 2 0.15 -1 viagt 0 viagb 0]
-    set r2c [fet r2c pfet_01v8 1.84 $y3 2 0.15 1 viagt 0 viagb 0]
-    hw m1 [expr {$y4+4.23}] -2.4 2.4
+    set r1 [mfet r1 -0.915 -1 viagt 0 viagb 0]
+    set r2 [mfet r2 0.915 1 viagt 0 viagb 0]
+    set r1c [fet r1c pfet_01v8 -1.915 $y3 2 0.15 -1 guard 0 {*}[dict get $mstrip -1]]
+    set r2c [fet r2c pfet_01v8 1.915 $y3 2 0.15 1 guard 0 {*}[dict get $mstrip 1]]
+    hw m1 $yvdd -1.83 1.83
     foreach up [list $r1 $r2] dn [list $r1c $r2c] {
-        strip $up s top [expr {$y4+4.23}] 0
-        v1 [dict get $up sx] [expr {$y4+4.23}]
-        set xs [list [dict get $dn sx] [dict get $up dx]]
-        r m2 [expr {[tcl::mathfunc::min {*}$xs]-0.13}] [expr {$y3+0.68}] [expr {[tcl::mathfunc::max {*}$xs]+0.13}] [expr {$y4-3.08}]
-        v1 [dict get $up dx] [expr {$y4-3.24}]
-        v1 [dict get $dn sx] [expr {$y3+0.84}]
-        c m1 [dict get $dn x] [expr {$y3+1.32}] 0.45 0.23
+        strip $up s top $yvdd 0
+        v1 [dict get $up sx] $yvdd
+        casc $up $dn
         gate $up bot $tvref
         strip $dn d bot $tvref
     }
-    r nwell -2.5 [expr {$y3-2.095}] 2.5 [expr {$y4+4.495}]
+    r nwell -1.9 [expr {$y3-2.095}] 1.9 [expr {$yvdd+0.265}]
     hw m1 [expr {$y3-1.32}] -1 1
     hw m3 $tvref -2.3 2.3
     # vref down to the op-amps' channel, vcascode from its bias up to the cascode gates
-    vw m4 1.14 $tvref $tvref0; v3 1.14 $tvref; v3 1.14 $tvref0
+    vw m4 0.915 $tvref $tvref0; v3 0.915 $tvref; v3 0.915 $tvref0
     v14 0 [expr {$y3-1.32}]
+
+    # follower sources' diode over the reference pair, wells joined
+    set y5 21.41
+    set r3 [fet r3 pfet_01v8 0 [expr {$y5-0.18}] 6.8 0.85 -1 topc 0 viasrc -3 viadrn +3 viagt 0 viagb 0]
+    r nwell -1.405 16.5 1.405 17.2
+    strip $r3 s top $yvdd 0
+    v1 [dict get $r3 sx] $yvdd
+    set yr [expr {$y5-3.14}]
+    v1 0 [expr {$y5-3.72}]; v1 -0.57 $yr
+    r m2 -1.06 17.53 0.13 [expr {$yr+0.16}]
+    # vsrc on metal 4 from the diode past the cells' track down to its sink
+    v24 -0.915 $yr
+    vw m4 -0.915 $yr -45.42; v3 -0.915 $tvsrc
 
     # inputs cross: inp to cell a's diode side and cell b's other side
     hw m3 $tind -1.4 -0.3; v2 -0.3 $tind; vw m2 -0.3 $tind $tino; v2 -0.3 $tino; hw m3 $tino -0.3 1.4
@@ -431,7 +495,7 @@ proc draw_top {} {
     }
     set yc -42.2
     set cs [fet cs nfet_01v8 -2.5 $yc 1 2 1 viagb 100 viagt 0]
-    set cb [fet cb pfet_01v8 3.0 $yc 0.42 2 1 viagb 100 viagt 0]
+    set cb [fet cb pfet_01v8 3.0 $yc 0.42 1.5 1 viagb 100 viagt 0]
     set yv -40.4
     strip $cs s top $tvss0
     strip $cs d top $yv
@@ -439,19 +503,25 @@ proc draw_top {} {
     strip $cb d top $yv
     gate $cb top $yv
     hw m3 $yv [dict get $cs dx] [dict get $cb dx]
-    vw m4 0 [expr {$y3-1.32}] -48.0
+    vw m4 0 [expr {$y3-1.32}] -51.0
     v3 0 $yv
+    # the diode's sink under gm_casc, its ring tied to cs's
+    set n3 [fet n3 nfet_01v8 0 -46.26 2 4 1 viagb 100 viagt 0]
+    gate $n3 top $tvtn
+    v13 2.145 -45.42; hw m3 -45.42 -0.915 2.145; v3 -0.915 -45.42
+    r m1 -3.015 -48.16 -2.785 -43.37
+    hw m1 -48.045 -2.9 -2.0
     # vcascode bypass: top plate on vcascode, bottom plate on vdd
-    dev ccb sky130_fd_pr__cap_mim_m3_1 0.7 -52.0 w 10 l 10
-    vw m4 6.37 -47.0 $tvdd0; v3 6.37 $tvdd0
-    gate $cs bot -45.0 0
-    foreach d [list $n1 $n2 $cs $cb] h {1.785 1.785 1.285 1.04} {
+    dev ccb sky130_fd_pr__cap_mim_m3_1 0.7 -55.0 w 10 l 10
+    vw m4 6.37 -50.0 $tvdd0; v3 6.37 $tvdd0
+    gate $cs bot -43.9 0
+    foreach d [list $n1 $n2 $cs $cb $n3] h {1.785 1.785 1.285 1.04 1.785} {
         strip $d s bot [expr {[dict get $d y]-$h}] 0
         v1 [dict get $d sx] [expr {[dict get $d y]-$h}]
     }
     tracks {}
 
-    pin vdd m1 0 [expr {$y4+4.23}]
+    pin vdd m1 0 $yvdd
     pin vss m1 0 [expr {$y2-0.995}]
     pin inp m3 -0.8 $tind
     pin inn m3 0 $tcross
@@ -459,7 +529,7 @@ proc draw_top {} {
     pin vtn m3 0 $tvtn
     pin outp m3 -8.0 $tout
     pin outn m3 8.0 $tout
-    pin vbias m2 -2.5 -45.0
+    pin vbias m2 -2.5 -43.9
     save gm_cell
 }
 

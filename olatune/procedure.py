@@ -1,5 +1,6 @@
 """Olatune's production trim: read an AC record, search the code by successive approximation,
-guard-band the window, verify the die and report the drift at the held code."""
+guard-band the window, verify the die, report the drift at the held code, and judge the
+window against the code grid."""
 
 import argparse
 import math
@@ -7,6 +8,8 @@ import os
 import sys
 
 import numpy as np
+
+from olatune.records import data_lines
 
 HALF_POWER_DB = 10.0 * math.log10(2.0)
 HOLD_CORNERS = ((-40.0, 1.71), (-40.0, 1.89), (85.0, 1.71), (85.0, 1.89))
@@ -23,17 +26,13 @@ def read_ac(path):
     if not os.path.isfile(path):
         raise TrimError(f"AC record not found: {path}")
     freq, h = [], []
-    with open(path) as fh:
-        for lineno, line in enumerate(fh, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            f, re_h, im_h = _parse_ac_line(f"{path}:{lineno}", text)
-            if freq and f <= freq[-1]:
-                raise TrimError(f"{path}:{lineno}: frequency {f:.9g} Hz does not rise above "
-                                f"{freq[-1]:.9g} Hz of the line before")
-            freq.append(f)
-            h.append(complex(re_h, im_h))
+    for lineno, text in data_lines(path):
+        f, re_h, im_h = _parse_ac_line(f"{path}:{lineno}", text)
+        if freq and f <= freq[-1]:
+            raise TrimError(f"{path}:{lineno}: frequency {f:.9g} Hz does not rise above "
+                            f"{freq[-1]:.9g} Hz of the line before")
+        freq.append(f)
+        h.append(complex(re_h, im_h))
     if not freq:
         raise TrimError(f"{path}: empty AC record (no data lines)")
     return np.array(freq), np.array(h)
@@ -271,6 +270,56 @@ def trim_die(measure, aim_mhz, window, rising=True, bits=4):
         "measured": dict(tester.measured),
         "window": result["window"],
     }
+
+
+def window_fit_pct(window, fcs):
+    """The verify window's width less the largest step between adjacent codes, both in %."""
+    wlo, whi = _checked_window(window)
+    table, _ = _checked_table(fcs)
+    step = max(max(a, b) / min(a, b) for a, b in zip(table, table[1:]))
+    return (whi / wlo - step) * 100.0
+
+
+def rejected_share(fcs, aim_mhz, window, positions=2001, rising=True, bits=4):
+    """Share (%) of die positions that trim_die rejects: the table scaled by s, log-uniform
+    over every s whose curve reaches the window (window low / fc max to window high / fc min),
+    at the middles of `positions` equal steps. 0 when window_fit_pct >= 0."""
+    wlo, whi = _checked_window(window)
+    table, up = _checked_table(fcs, bits)
+    if up != rising:
+        raise TrimError(f"the fc table is {direction(up)} with the code, the procedure is "
+                        f"asked for {direction(rising)}")
+    aim = _checked_positive("aim_mhz", aim_mhz)
+    if not wlo <= aim <= whi:
+        raise TrimError(f"aim {aim:.6g} MHz lies outside the verify window {wlo:.6g} to "
+                        f"{whi:.6g} MHz")
+    if isinstance(positions, bool) or not isinstance(positions, int) or positions < 1:
+        raise TrimError(f"positions must be a whole number >= 1, got {positions!r}")
+    x0, x1 = math.log(wlo / max(table)), math.log(whi / min(table))
+    rejected = 0
+    for k in range(positions):
+        s = math.exp(x0 + (k + 0.5) / positions * (x1 - x0))
+        r = trim_die(lambda c, s=s: s * table[c], aim, (wlo, whi), rising=rising, bits=bits)
+        rejected += not r["verified"]
+    return 100.0 * rejected / positions
+
+
+def _checked_table(fcs, bits=4):
+    """fc at every code, finite, positive and strictly monotonic; (list, rising)."""
+    n = 1 << bits
+    try:
+        table = list(fcs)
+    except TypeError:
+        raise TrimError(f"fc table must be a list of {n} frequencies, got {fcs!r}") from None
+    if len(table) != n:
+        raise TrimError(f"fc table holds {len(table)} codes, not {n}")
+    table = [_checked_fc(code, v) for code, v in enumerate(table)]
+    rising = table[1] > table[0]
+    for c, (f1, f2) in enumerate(zip(table, table[1:])):
+        if (f2 > f1) != rising or f2 == f1:
+            raise TrimError(f"non-monotonic table: code {c} gives {f1:.6g} MHz, code {c + 1} "
+                            f"{f2:.6g} MHz, against fc {direction(rising)} from code 0")
+    return table, rising
 
 
 def hold_report(code, fc_trim_mhz, held):

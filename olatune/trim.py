@@ -28,6 +28,8 @@ import sys
 
 import numpy as np
 
+from olatune.records import data_lines
+
 NCODES = 16
 
 
@@ -108,23 +110,19 @@ def read_record(path):
     if not os.path.exists(path):
         raise FileNotFoundError(f"trim record not found: {path}")
     codes, fcs = [], []
-    with open(path) as fh:
-        for lineno, line in enumerate(fh, 1):
-            text = line.split("#", 1)[0].strip()
-            if not text:
-                continue
-            fields = text.replace(",", " ").split()
-            if len(fields) != 2:
-                raise ValueError(f"{path}:{lineno}: expected two columns (code, fc MHz), "
-                                 f"got {len(fields)}")
-            try:
-                code, fc = float(fields[0]), float(fields[1])
-            except ValueError:
-                raise ValueError(f"{path}:{lineno}: not a number in {text!r}") from None
-            if not math.isfinite(code) or code != int(code):
-                raise ValueError(f"{path}:{lineno}: code {fields[0]!r} is not a whole number")
-            codes.append(int(code))
-            fcs.append(fc)
+    for lineno, text in data_lines(path, inline_comments=True):
+        fields = text.replace(",", " ").split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{lineno}: expected two columns (code, fc MHz), "
+                             f"got {len(fields)}")
+        try:
+            code, fc = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise ValueError(f"{path}:{lineno}: not a number in {text!r}") from None
+        if not math.isfinite(code) or code != int(code):
+            raise ValueError(f"{path}:{lineno}: code {fields[0]!r} is not a whole number")
+        codes.append(int(code))
+        fcs.append(fc)
     if not codes:
         raise ValueError(f"empty record: {path} holds no codes")
     return codes, fcs

@@ -210,6 +210,57 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    gate on vcm, so that xm1 and xm2 see alike V_DS whatever vdd, made fc fall with the code at
    codes 11 to 12 at tt (`trim`, tt, scratch copy). The cause was not pursued.
 
+15. **xm1 on the edge of saturation at 1.71 V (F17).** xm1's drain is the mirror's gate, vdd
+   less the mirror's V_sg (1.23 V at 4.7 uA, slow and cold, for W=6.8 L=0.85), its source the
+   node CM less its V_gs, so its margin is about vdd - V_sg - V_cm + V_th whatever the pair's
+   overdrive. With the node at 1.15 V and the pair device's threshold 25 mV low it read -36 mV
+   at slow_cold and -18 mV at slow_lowrc (`headroom`, the former unit), and fc at a held code
+   fell 1.3 to 3.0 % over 90 mV of supply (`trim`, five corners). The former headroom bench
+   held the nodes at 1.05 V, the edge that favours xm1, and read 63 mV.
+   Fix: the mirror and gm_ref's copies short and wide, W=20 L=0.4 (V_sg 1.10 V there; L=0.85 to
+   0.35 at one current: 1.23, 1.17 at L=0.5, 1.13 at L=0.35, a scratch sweep of the kit's
+   pfet at ss, -40 C): xm1's least margin 0.085 V at slow_cold and 0.095 V at slow_lowrc over
+   both CM edges and both threshold signs (`headroom`), fc_supply 0.44 to 0.93 % (`trim`,
+   five corners, drawn unit).
+16. **Why the wider mirror cost the improvement (gm_cell 13).** With the accumulation zero
+   fixed, a larger mirror gate lowered the mirror pole and the improvement with it (`cell_thd`,
+   tt, schematic, scratch copies, xcx W=3.5): W/L 13.6/0.35 lag -0.43 deg, 14.0 dB; 13.6/0.5
+   0.02 deg, 13.0 dB; 20/0.4 0.36 deg, 11.6 dB; 20/0.5 0.76 deg, 10.7 dB; 27.2/0.5 1.59 deg,
+   9.5 dB; 40/0.4 2.33 deg, 9.1 dB. Moving the zero alone at W/L 20/0.4 (xcx W 3.5, 3.8, 4.0:
+   lag 0.37, 0.16, 0.02 deg) moved it only from 11.5 to 10.6 dB: the loss follows the mirror
+   pole, which delays the mirrored half of each cell's current against the direct half, more
+   than the net lag. The doubled mirror at L=0.85 had twice today's gate area at a lower
+   gm / C. Short devices give the low V_sg at a small gate.
+17. **The tail op-amp starved by the short mirror.** Its pseudo-differential inputs (W=6 L=12)
+   sit at the mirror's V_sg, which fell 0.13 V: they carried 9.4 nA instead of 131 nA, and the
+   tail loop's unity gain fell from 54 to 66 kHz to 4.0 to 5.7 kHz (`tail_loop`, schematic).
+   Fix: W=24 L=3, the same 72 um2: 126 nA, unity gain 34 to 77 kHz, 68.5 to 77.4 deg
+   (`tail_loop`, three corners, schematic).
+18. **The tail sink short of 50 mV with the pair's threshold high.** A pair device 25 mV high
+   at the node's 1.05 V edge lowers P and Q and the tail takes 10 % more: xms (W=8) kept 47 mV
+   at slow_cold (`headroom`). Fix: W=16: 68 mV. The follower's loop stays inside the foot
+   impedance row (2.75 to 3.67 kOhm, `tail_loop`, three corners, schematic).
+19. **The output cascode in triode at 85 C, 1.71 V.** With the node at 1.15 V and the stand-in
+   current at slow_lowrc, 85 C, 1.71 V, xm4c kept 12 mV (`headroom --at temp=85 --at
+   vdd=1.71`): the gain at fc read -1.64 dB there and fc moved 1.27 % over the supply (`trim`,
+   five corners, drawn unit). Fix: gm_casc's diode at L=1.5 (from 2), which lifts vcasc: 68 mV,
+   -1.32 dB and 0.76 % there, fc_supply 0.93 % at worst. It raised the drawn unit's lag at
+   fast_hot from 0.584 to 0.639 deg, so the accumulation zero grew from W=3.5 to 3.57: 0.577
+   deg (`signoff sim signoff/gm_cell.toml cell_thd`, three corners).
+
+20. **Supply ripple through the follower's source (PSRR), again.** With the follower sources
+   as copies of the short mirror (W=20 L=0.4, weak inversion, gate on vref) the drawn filter's
+   PSRR read 34.8 dB at its worst sample, 19 of 30 under 45 dB (`psrr`, tt, 30 samples), under
+   the specification's 35 dB. On one unit with vdd carrying 1 V at 10 MHz (a scratch deck,
+   tt, 20 fixed seeds) the differential output current was 0.123 uA rms drawn and 0.078
+   schematic, against 0.028 for the former unit: vref follows vdd within 1.7 % at 10 MHz
+   drawn (0.7 % schematic), the six follower sources turn that into current at the gm / I_D
+   of weak inversion, and Q and P carry it into the tail (P's ripple 0.114 against 0.062 V/V).
+   A 2 pF MIM from vref to vdd gave 0.094; a larger vcascode bypass nothing. Fix: the follower
+   sources back in moderate inversion (W=6.8 L=0.85) on their own diode in gm_ref (xr3, fed
+   by a copy of the trim diode, 3.5 uA more a unit): 0.028 uA rms, and the schematic filter's
+   PSRR 44.7 dB worst of 30 (`psrr`, tt, 30 samples, schematic).
+
 ## gm_cell layout
 
 1. **Every resistor extracted as res_generic_po.** LVS found four res_generic_po in the
@@ -246,6 +297,35 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
 9. **Sense track moved, not kept.** A vref track between the sense and out tracks, and the
    mirror gates' vias moved 0.275 um off centre, left the sense net at 8.19 fF (8.03 before) and
    failed DRC (the errors were not looked into): reverted.
+
+10. **Cascode rings could not abut at L=0.4.** The mirror pitch is 1.83 um and a cascode's
+   ring 1.58 um wide, 0.25 um between rings. Fix: the cascodes have no rings and sit in the
+   mirrors' well, each 1 um out from its mirror.
+11. **Lag 0.78 deg at fast_hot on the first redrawing.** Metal 1 ran the full 20 um of each
+   mirror strip and the out track ran beside sense (sense 8.7 fF, oc 6.4 fF, x 14.1 fF).
+   Removing capacitors group by group from the extracted netlist at fast_hot gave the cost
+   a fF: sense to oc 0.16 deg, sense to out 0.08, sense to vdd or vss 0.04, oc to ground
+   0.04, x to ground -0.03 (a lead). Fix: the strips in local interconnect with metal 1 at
+   their ends only, no upper gate contact on the mirror row, one metal-1 bar under both
+   mirror gates and a single sense line down through the diode cascode's drain, tracks in the
+   order sense, vref, y, out, the sense track on metal 4, the mirror row 0.6 um nearer the
+   cascodes: sense 5.75 fF, lag 0.584 deg (`signoff run signoff/gm_cell.toml`).
+12. **Sense shorted to y.** The narrower pitch put a follower source's drain line 0.015 um from
+   the pair's sense drain line (LVS). Fix: the pair row 0.5 um further out.
+13. **Gate and drain vias 0.085 um apart at L=0.4.** Fix: drain vias 0.1 um further into the
+   strip, follower drain lines 0.05 um over.
+14. **Minimum area at L=0.4.** The unused upper gate contacts (0.36 x 0.23 um of metal 1; 12
+   KLayout, 36 Magic errors) and the metal-3 landings of the via stacks to the metal-4 sense
+   track (6 / 30). Fix: no upper gate contact; 0.5 x 0.5 um metal-3 pads.
+15. **The precision resistor's implant under 0.525 um from the followers' N+ ring** once the
+   resistor moved in (rpm.3, rpm.6, nsd.5a). Fix: the resistor's centre at 24.23 um.
+
+16. **The follower sources on their own diode.** xmb1 to xmb3 at W=6.8 L=0.85 again, with a
+   new net vsrc from gm_ref's xr3 (on the axis above the reference pair) to their gates; vref
+   fell from 94.5 to 80.2 fF of wiring, vsrc took 22.9 fF (64 um of metal 4 on the axis down to
+   xn3 under gm_casc). xr3's source via beside its gate contact broke metal-1 spacing (2 and 2
+   errors): the via moved to the strip's top. 69 devices, 107.26 x 107.42 um, sense 5.75 fF,
+   lag 0.369 (tt), 0.213 (slow_cold), 0.577 deg (fast_hot) (`signoff run signoff/gm_cell.toml`).
 
 ## bpf
 
@@ -378,3 +458,9 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    sweeps share one session, the CM loop sweeps take 20 points a decade (phase margin 81.52
    against 81.54 deg at tt), and the model bench records the transistor filter's THD beside
    its fit: 193 s against 344 s for `model` at tt.
+3. **The window wider than the step (F16, F23).** With the short mirror the held code's
+   worst drift is -4.68 / +0.56 % and fc moves 0.93 % over 90 mV at worst (`signoff sim
+   signoff/olatune.toml trim`, five corners, drawn unit): with a tester 10 mV off the window
+   is 9.87 to 10.53 MHz, 6.66 % against steps of 4.46 to 5.16 %. The search aims at the
+   window's geometric middle (10.20 MHz) instead of a fixed 10.25 MHz, so that it follows the
+   window when the drift is re-measured.
