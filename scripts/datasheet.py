@@ -128,6 +128,8 @@ def table_trim(run):
             ("verified in the window", "verified", "{:.0f}"),
             ("verify margin (%)", "verify_margin_pct", "{:.2f}"),
             ("larger step to a next code (%)", "step_pct", "{:.2f}"),
+            ("window less the largest step (%)", "window_fit_pct", "{:.2f}"),
+            ("die positions rejected (%)", "rejected_pct", "{:.1f}"),
             ("held, -40 C 1.71 V (%)", "hold_m40c_171_pct", "{:+.2f}"),
             ("held, -40 C 1.89 V (%)", "hold_m40c_189_pct", "{:+.2f}"),
             ("held, 85 C 1.71 V (%)", "hold_85c_171_pct", "{:+.2f}"),

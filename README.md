@@ -15,9 +15,10 @@ every instance of every filter bench. The whole filter is judged at five corners
 fast transistors each with low and high R and C), over -40/85 C and 1.71/1.89 V, and over 30
 fixed-seed mismatch samples at typical. A Verilog-A model of the unit (`model/gm_unit.va`),
 fitted at each corner from the drawn unit's current at fc, builds a model filter that agrees
-with the transistors' THD at 100 mV within 0.4 dB at the five corners. The production trim procedure
+with the transistors' THD at 100 mV within 0.9 dB at the five corners. The production trim procedure
 (`olatune/procedure.py`) finds each die's code by successive approximation and verifies it
-against a window guard-banded by the held code's drift. The datasheet is `doc/datasheet.md`;
+against a window guard-banded by the held code's drift; the window is wider than every step of
+the code, so a die anywhere between the corners finds a code in it. The datasheet is `doc/datasheet.md`;
 what is not met stands in `signoff/pending`.
 
 ## Block diagram
@@ -38,10 +39,10 @@ Gm = 47 uS) makes every transconductor, and C is about 3 pF a node.
 
 | file | block |
 |---|---|
-| `cells/gm_pair.spice` | lvt pair with a cascoded PMOS mirror load and a zero on the mirror pole |
+| `cells/gm_pair.spice` | lvt pair with a short, wide cascoded PMOS mirror load and a zero on the mirror pole |
 | `cells/gm_tail.spice` | tail: R and R1 to a foot held by a flipped voltage follower of the input CM; the quiescent loop |
 | `cells/ota_miller.spice` | two-stage Miller op-amp of the quiescent loop |
-| `cells/gm_ref.spice` | the unit's own reference: copies of the sense diode fed from `vtn` |
+| `cells/gm_ref.spice` | the unit's own reference: copies of the sense diode fed from `vtn`, and the follower sources' diode |
 | `cells/gm_casc.spice` | the unit's cascode level |
 | `cells/gm_cell.spice` | the unit: two pairs and two tails, inputs crossed |
 | `cells/cmfb.spice` | resistive-sense CMFB with MIM bypass and a slow integrating path |
@@ -62,24 +63,35 @@ untrimmed fc at every code, the trim, THD against amplitude, the model and what 
 each from one whole run of `make signoff` (`signoff run signoff/olatune.toml`) and written by
 `scripts/datasheet.py`. Every filter bench runs the drawn unit's capacitance-only extraction in
 all of its instances (the other blocks are schematic). In short, from that run: the trimmed
-fc holds 9.52 to 10.34 MHz over the five corners, -40/85 C and 1.71/1.89 V with the code held;
-the gain at fc -1.04 to -0.22 dB; THD at 100 mV -63.4 to -79.1 dBc (the model's at 250 mV
--47.7 to -62.0 dBc, against -47.9 to -62.5 dBc on the transistors); the model agrees with the
-transistors at 100 mV within 0.07 dB at tt and 0.37 dB at every corner; PSRR 42.6 dB, worst of
-30 samples; noise 275 to 385 uV rms; 1.084 mW at tt. Not met (`signoff/pending`): the trim
-step (4.37 to 5.08 %), the drift of the held code (-6.50 % at worst) and its supply term
-(3.02 %), the code (2 codes, one sample of 30) and gain (0.72 dB) against the die without
-mismatch, and the stretch PSRR (45 dB).
+fc holds 9.60 to 10.36 MHz over the five corners, -40/85 C and 1.71/1.89 V with the code held,
+and moves at most 0.93 % over the supply; the verify window (9.87 to 10.53 MHz) is 1.20 to
+1.49 % wider than the largest step between codes, so a die anywhere between the corners finds a
+code (none of 2001 positions a corner rejected), and all 30 mismatch samples are verified
+within one code of nominal; the gain at fc -1.29 to -0.05 dB, Q 3.46 to 3.92; THD at 100 mV
+-63.0 to -79.7 dBc (the model's at 250 mV -45.2 to -62.4 dBc, against -43.5 to -62.4 dBc on the
+transistors); the model agrees with the transistors at 100 mV within 0.46 dB at tt; PSRR 40.6
+dB, worst of 30 samples; noise 268 to 375 uV rms; 1.067 mW at tt. Every device of the unit
+keeps at least 68 mV of V_DS - V_dsat at the slow and cold corners over the node CM's window
+and 3 sigma of the pair's threshold. Not met (`signoff/pending`): the trim step (4.54 to 5.07
+%), the drift of the held code (-4.68 % at worst, limit +-3 %), the gain against the die without
+mismatch (0.82 dB), the gain and Q centred over T and V, the model's two-tone IM3 at slow_lowrc
+(4.20 dB), and the stretch PSRR (45 dB).
+
+The whole test took 2444 s for the filter's sign-off on 8 cores (over the 30-minute aim, on a
+machine shared with other simulations); its longest benches are the trim (25 runs, the five
+corners with the code held at four T and V points each, about 1900 s of wall time among the
+others), the 30 mismatch samples of psrr (about 1000 s), thd and the model (about 650 s
+each) and the CM loops (about 530 s).
 
 The drawn unit alone (`signoff run signoff/gm_cell.toml`): zero errors in the kit's KLayout deck
-and Magic's full rules, LVS 67 devices and 9 ports matched, 10019 um2 (107.3 x 93.4 um),
-798.8 fF of wiring. Outside CI, the block benches and the filter's THD were run once on the
-schematic at two more crossings (`signoff sim signoff/olatune.toml BENCH --corner fast_hot
---at temp=-40 --at vdd=1.71,1.89` and `--corner slow_cold --at temp=85 --at vdd=1.71`): at ff,
--40 C every row of those benches is met (THD at 100 mV -57.2 dBc at 1.71 V); ss at 85 C meets
-the filter's rows (THD -74.7 dBc) but the unit's cell rows, judged at tt, read 4.06 and 4.25 dB
-there, and the headroom stand-in cannot reach its target current (`signoff/pending`,
-crossings). They were not rerun with the drawn unit.
+and Magic's full rules, LVS 69 devices and 9 ports matched, 11521 um2 (107.26 x 107.42 um),
+858.3 fF of wiring, lag 0.21 to 0.58 deg at 10 MHz. Outside CI, each block's shortest bench ran
+once with the drawn unit at ss 85 C and ff -40 C, 1.71 V, with high and low R and C (`signoff
+sim signoff/olatune.toml BENCH --corner C --at temp=T --at vdd=1.71`): every row of cell_thd,
+tail_loop, startup and the block benches is met there (the unit's THD improvement 9.1 to 10.7
+dB), the unit lags 1.11 deg at ff, -40 C, low R C, and the headroom stand-in cannot reach its
+current at ss 85 C, high R C nor at ff -40 C, high R C; the trim bench at slow_cold, -40 C,
+1.68 V (below the range) holds 9.782 MHz (`signoff/pending`, crossings).
 
 ## Layout of the unit
 
@@ -95,15 +107,15 @@ signoff/olatune.toml cell_thd` and `trim`, five corners, with and without `--sch
 
 | corner | unit lag at 10 MHz, deg | trimmed gain at fc, dB | Q | chosen code | untrimmed fc, all codes |
 |---|---|---|---|---|---|
-| tt | 0.31 -> 0.48 | -0.76 -> -0.56 | 3.66 -> 3.75 | 8 -> 9 | -1.52 to -1.62 % |
-| slow_cold | 0.33 -> 0.45 | -0.71 -> -0.57 | 3.70 -> 3.77 | 14 -> 14 | -1.36 to -1.44 % |
-| fast_hot | 0.30 -> 0.54 | -0.88 -> -0.62 | 3.60 -> 3.71 | 2 -> 2 | -1.72 to -1.83 % |
-| slow_lowrc | 0.23 -> 0.41 | -0.98 -> -0.76 | 3.55 -> 3.64 | 2 -> 3 | -1.73 to -1.82 % |
-| fast_highrc | 0.40 -> 0.56 | -0.62 -> -0.45 | 3.73 -> 3.81 | 14 -> 14 | -1.35 to -1.43 % |
+| tt | 0.34 -> 0.37 | -0.82 -> -0.81 | 3.63 -> 3.64 | 8 -> 8 | -1.51 to -1.58 % |
+| slow_cold | 0.21 -> 0.21 | -0.79 -> -0.83 | 3.65 -> 3.64 | 13 -> 14 | -1.34 to -1.41 % |
+| fast_hot | 0.52 -> 0.58 | -0.79 -> -0.74 | 3.63 -> 3.65 | 2 -> 2 | -1.69 to -1.79 % |
+| slow_lowrc | 0.48 -> 0.51 | -0.74 -> -0.71 | 3.65 -> 3.66 | 2 -> 2 | -1.72 to -1.78 % |
+| fast_highrc | 0.28 -> 0.30 | -0.86 -> -0.89 | 3.63 -> 3.62 | 13 -> 14 | -1.34 to -1.41 % |
 
-Gain and Q at 27 C and 1.8 V. The sense net carries 8.0 fF of wiring (budget 10 fF, design
-review F11); the unit's inputs and outputs add 5 to 6 fF and 2.5 fF to the integrating nodes,
-which lowers fc at every code.
+Gain and Q at each corner's own temperature and supply. The sense net carries 5.75 fF of
+wiring (budget 10 fF, design review F11); the unit's inputs and outputs add a few fF to the
+integrating nodes, which lowers fc at every code.
 
 ![Trimmed response](doc/plots/response.png)
 ![Untrimmed fc at every code](doc/plots/fc_codes.png)
@@ -165,7 +177,10 @@ low end), verifies it against 9.4 to 10.6 MHz narrowed by the held code's worst 
 10 mV tester error (design review F12), and reports the drift of the held code at -40/85 C and
 1.71/1.89 V; it refuses a missing, garbled or non-monotonic measurement. Alone:
 `python3 -m olatune.procedure fc filter_ac.txt`, `python3 -m olatune.procedure window --lo 9.4
---hi 10.6 --drift-lo -6.5 --drift-hi 1.08 --supply-err-mv 10 --supply-pct-per-mv 0.0336`.
+--hi 10.6 --drift-lo -4.68 --drift-hi 0.56 --supply-err-mv 10 --supply-pct-per-mv 0.0103`.
+`window_fit_pct` and `rejected_share` judge that window against a corner's sixteen-code table
+(the window's width less the largest step; the share of die positions, the table scaled across
+its range, that the procedure rejects).
 
 `python3 scripts/datasheet.py` rewrites the tables and plots of `doc/datasheet.md` from the
 folder of a whole run (`build/signoff/olatune`); `python3 scripts/layout_png.py` the layout's
@@ -178,8 +193,11 @@ PNG from `build/layout/gm_cell.gds`.
   `model_bench.py`, the model's.
 - `model/` the Verilog-A unit (`gm_unit.va`) and the model filter (`bpf_model.spice`).
 - `olatune/` Python: `thd.py` (THD and IM3 by an FFT over whole periods), `trim.py` (the pick
-  over all sixteen codes, for the step and range rows), `procedure.py` (the production trim).
-  `tests/` their pytest cases; inputs the project writes in `tests/cases/`.
+  over all sixteen codes, for the step and range rows), `procedure.py` (the production trim and
+  the window's fit to the code grid), `fit.py` (the model's fit from the unit's records),
+  `records.py` (the text records' data lines). `benches/benchlib.py` is what the two command
+  benches share (the run's settings, ngspice sessions, printed figures). `tests/` their pytest
+  cases; inputs the project writes in `tests/cases/`, with the scripts that generate them.
 - `layout/gm_cell.tcl` the unit's layout script. `signoff/` the filter's configuration
   (`olatune.toml`), the drawn unit's (`gm_cell.toml`), the locked limits (a copy of the
   specification's lock) and the pending list. `tests/faults/` deliberate test bugs, each a patch that the sign-off applies

@@ -28,16 +28,22 @@ held by the CMFB of the node they drive. Budget: at most 50 uA a unit (two tails
 
 Two single-ended cells (gm_pair and gm_tail each), inputs crossed, share one reference (gm_ref)
 and one cascode level (gm_casc). In gm_pair the lvt pair (W=0.42 L=1, the trim core's own
-device) drives a cascoded PMOS mirror; the diode side is the cell's sense node. In gm_tail the
+device) drives a cascoded PMOS mirror, short and wide (W=20 L=0.4) so that its V_sg, which is
+the pair's drain level on the diode side, leaves the pair device at least 50 mV of V_DS - V_dsat
+at 1.71 V, slow and cold, with the node anywhere in 1.1 V +- 50 mV; the diode side is the
+cell's sense node. In gm_tail the
 pair's common source p carries R to a foot F held by a flipped voltage follower of the input CM
 (vcm on the follower's gates, R1 from F to its source), so the tail current rises with the
 square of the input and cancels the pair's cubic term (the transconductor paper, sections 3
-and 4); a slow loop (ota_miller, unity gain 54 to 66 kHz) steals current from the follower until
-the sense diode's V_sg equals the reference's. gm_ref holds two copies of the cascoded sense
-diode, fed by copies of the trim diode on `vtn`: each cell is matched to a reference inside its
-own unit, common-centroid with its two sense diodes. A pfet in accumulation on the mirror's
-internal node puts a zero on the mirror pole, so the unit lags 0.23 to 0.40 deg at 10 MHz over
-the five corners on the schematic, and 0.41 to 0.56 deg drawn (its sense wiring adds the rest).
+and 4); a slow loop (ota_miller, unity gain 52 to 73 kHz at three corners on the schematic)
+steals current from the follower until the sense diode's V_sg equals the reference's. gm_ref
+holds two copies of the cascoded sense diode, fed by copies of the trim diode on `vtn`: each
+cell is matched to a reference inside its own unit, common-centroid with its two sense diodes.
+gm_ref also holds the follower sources' own diode (xr3, W=6.8 L=0.85, in moderate inversion, on
+net `vsrc`): copies of the weak-inversion mirror there turned vref's supply ripple into tail
+current (design notes, gm_cell 20). A pfet in accumulation on the mirror's internal node puts a
+zero on the mirror pole, so the unit lags 0.21 to 0.52 deg at 10 MHz over the five corners on
+the schematic, and 0.21 to 0.58 deg drawn (its wiring adds the rest).
 
 ## trim_dac and bias_cgm
 bias_cgm is a constant-gm nfet beta multiplier (K = 4, 1 uA) that makes `vbias` and sources
@@ -73,18 +79,22 @@ diode's current.
 
 ## Layout of gm_cell
 `layout/gm_cell.tcl` (`make layout`, batch Magic) draws the unit from the kit's generated
-devices into `build/layout/gm_cell.gds`, 107.3 x 93.4 um. Cell b is drawn once (`gm_half`)
+devices into `build/layout/gm_cell.gds`, 107.26 x 107.42 um. Cell b is drawn once (`gm_half`)
 and placed twice, mirrored about the vertical axis for cell a; what the two cells share
-(gm_ref, gm_casc) sits on the axis. Every device is one finger in its own guard ring; rows of
-like devices abut, so neighbouring rings coincide. From the top:
+(gm_ref, gm_casc) sits on the axis. Every device is one finger in its own guard ring but the
+cascodes (in the mirrors' well, no ring), the shunt (two fingers of W=8) and the op-amp's input
+devices (four fingers of W=6); rows of like devices abut, so neighbouring rings coincide. From
+the top:
 
 - the accumulation capacitor of each cell (own n-well, on node x) above the mirror row;
-- the mirror row, pfet W=6.8 L=0.85: from the axis out, gm_ref's two devices, then each cell's
-  sense diode, mirror and three follower sources. The sense diodes of both cells and the
+- gm_ref's follower-source diode (xr3) on the axis above the reference pair;
+- the mirror row, pfet W=20 L=0.4: from the axis out, gm_ref's two devices, then each cell's
+  sense diode and mirror, strips in local interconnect; beside them each cell's three follower
+  sources (W=6.8 L=0.85, two low and one above). The sense diodes of both cells and the
   reference pair are common-centroid about the axis. The cascode row sits under it, each
-  cascode 0.7 um out from its mirror device so that the mirror's gate and drain lines pass;
-  the cascode gates share one metal-1 bar (vcascode);
-- a channel of metal-3 tracks (sense, out, y, vref), metal-2 lines down to it;
+  cascode 1 um out from its mirror device; the cascode gates share one metal-1 bar (vcascode);
+- a channel of tracks (sense on metal 4, then vref, y, out, so that out does not run beside
+  sense), metal-2 lines down to it;
 - the pair row, lvt W=0.42 L=1: dummy, follower, pair (diode side, out side), follower,
   dummy. Each side of the pair is a single 0.42 um finger, one copy of the trim core's
   device, so the pair cannot be split common-centroid (ABBA) without changing the unit: it is
@@ -97,7 +107,8 @@ like devices abut, so neighbouring rings coincide. From the top:
 
 The sense filter resistor (0.35 um x 540 um, a 30-finger snake) sits beside the mirror rows in
 their n-well (its body on vdd) with both ends at the sense track's level. Between the op-amps,
-gm_ref's two trim-diode copies, gm_casc and its 10 x 10 um bypass MIM. Ports are labelled on
+gm_ref's three trim-diode copies, gm_casc and its 10 x 10 um bypass MIM; vsrc runs on metal 4
+along the axis. Ports are labelled on
 metal in the top cell; vss is the only substrate tie (every p-tap ring and the dummies), every
 n-well is tied by metal (vdd, or node x for the accumulation capacitor).
 
@@ -119,7 +130,7 @@ modes agree within 1 mV share one fit). The unit's short-circuit current is reco
 transistor filter's fc for 25 to 350 mV peak after 5 us of settling; g1 and b2 come from the
 fundamental, a3 and a5 from the third and fifth lines by least squares (their signs from the
 line itself), tau, g_o, c_out and c_in from an AC run at fc. A DC sweep is never used: below
-the tail loop's 54 to 66 kHz unity gain the loop holds each sensed device at its reference and
+the tail loop's unity gain (tens of kHz) the loop holds each sensed device at its reference and
 linearises the unit (design review F10). `model/bpf_model.spice` is bpf's topology of ten
 model units with the kit's MIMs, the input CM sense and, on each node pair, its CMFB's load a
 side (a conductance and a capacitance) measured at fc in the trimmed transistor filter through

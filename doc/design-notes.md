@@ -363,6 +363,13 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    1.89 V). The gain row then holds at the five corners over -40/85 C and 1.71/1.89 V
    (`trim`, five corners).
 
+5. **Gain and Q below centre, and lower when hot (F18).** With the drawn unit the trimmed gain
+   reads -1.29 to -0.05 dB and Q 3.46 to 3.92 over the five corners, -40/85 C and 1.71/1.89 V,
+   0.3 to 0.8 dB lower at 85 C than at -40 C at every corner (`trim`, five corners). Keeping
+   the output cascode saturated when hot (gm_cell 19) lifted the worst point by 0.32 dB; 0.2 deg
+   more lag lifts every point about 0.2 dB but breaks the drawn unit's 0.6 deg (gain_centred-2).
+   Not mended: gain_centred and q_centred stand in `signoff/pending`.
+
 ## Filter benches
 
 1. **No CM loop through the CMFB's ports.** A Middlebrook probe on the wires from the node pair
@@ -440,6 +447,13 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    `model`, tt). The planted
    fault is in cmfb: its eight sense strips a tenth as long, 7.47 uS a side, model gain
    -2.40 dB at tt (`tests/faults/cmfb_sense_short.patch`, scratch copy, `model`, tt).
+
+10. **The model's two-tone IM3 4.2 dB off at slow_lowrc.** With the short mirror the unit's
+   in-band IM3 gains 14.1 dB from its tail at slow_lowrc against 7.2 dB for its HD3 (`cell_thd`,
+   drawn unit): the tail's square-law current at the 1 MHz beat of the two tones does more
+   there. The model's gain term follows the mean square through a 1.5 us low-pass and misses
+   the beat, so its unit reads -53.5 dBc against the cell's -57.9 dBc (`model`, slow_lowrc;
+   0.58 to 2.44 dB at the other corners). Not mended: model_im3 stands in `signoff/pending`.
 
 ## Trim procedure
 
