@@ -77,7 +77,7 @@ test does not pass yet, or was not run; each open row stands in ``signoff/pendin
      - minor
      - bpf exports vcmo, vcmref, vtn and vbias; one ngspice session per trim search
      - every filter bench biases its replica from bpf's ports; ``make signoff`` prints its time
-     - the whole sign-off of the filter took 2444 s with the drawn unit on a shared machine
+     - the whole sign-off of the filter took 2150 s with the drawn unit on a shared machine
        (``.ci/run``, over the 30-minute aim; README names the longest benches). Closed
    * - F8 the tail stack at slow corners
      - gm_casc's sink in triode at slow_cold (-24 mV)
@@ -132,7 +132,7 @@ test does not pass yet, or was not run; each open row stands in ``signoff/pendin
      - gm_ref, a reference in each unit; the trim core eight against 64 devices
      - ``psrr`` 30 samples at tt (rows code_mismatch, gain_mismatch); ``unit_gd`` 30 samples
      - drawn unit: code 7 to 9 against 8, within one code (met); gain within 0.82 dB of
-       nominal, 1 of 30 outside 0.5 dB (open, doc/attempts/gain_mismatch-1.md to -5.md);
+       nominal, 1 of 30 outside 0.5 dB (open, doc/attempts/gain_mismatch-1.md to -6.md);
        one unit's g_d about 2.1 % (one sigma, schematic) and each cell's sensed current
        against I_p per sample (``unit_gd``; the filter bench does not print each cell's I_SS)
    * - F14 crossings of passives and transistors
@@ -180,7 +180,7 @@ test does not pass yet, or was not run; each open row stands in ``signoff/pendin
      - ``trim`` five corners over T and V (rows gain_centred, q_centred, gain_fc)
      - gain -1.29 to -0.05 dB (16 of 20 outside +-0.5 dB), Q 3.46 to 3.92; worst corner
        plus the samples' 0.82 dB: -2.1 dB in the worst case, over the locked 1.5 dB if both
-       meet on one die. Open (doc/attempts/gain_centred-1.md, -2.md)
+       meet on one die. Open (doc/attempts/gain_centred-1.md to -3.md)
    * - F19 mismatch dies trimmed but never verified
      - sample 4 runs 6.3 % fast; its codes 7 and 8 both outside the window
      - serious

@@ -77,11 +77,12 @@ and 3 sigma of the pair's threshold. Not met (`signoff/pending`): the trim step 
 mismatch (0.82 dB), the gain and Q centred over T and V, the model's two-tone IM3 at slow_lowrc
 (4.20 dB), and the stretch PSRR (45 dB).
 
-The whole test took 2444 s for the filter's sign-off on 8 cores (over the 30-minute aim, on a
-machine shared with other simulations); its longest benches are the trim (25 runs, the five
-corners with the code held at four T and V points each, about 1900 s of wall time among the
-others), the 30 mismatch samples of psrr (about 1000 s), thd and the model (about 650 s
-each) and the CM loops (about 530 s).
+The filter's sign-off took 2150 s in `.ci/run` on a clean clone on 8 cores (over the 30-minute
+aim; the whole `.ci/run` about 36 minutes, on a machine shared with other simulations); its
+longest benches, in wall time among the others running beside them: the trim (25 runs, the
+five corners with the code held at four T and V points each, about 1660 s), the 30 mismatch
+samples of psrr (about 890 s), thd (about 640 s), the model (about 470 s) and the CM loops
+(about 430 s); the planted faults add 204 s.
 
 The drawn unit alone (`signoff run signoff/gm_cell.toml`): zero errors in the kit's KLayout deck
 and Magic's full rules, LVS 69 devices and 9 ports matched, 11521 um2 (107.26 x 107.42 um),
