@@ -180,7 +180,7 @@ test does not pass yet, or was not run; each open row stands in ``signoff/pendin
      - ``trim`` five corners over T and V (rows gain_centred, q_centred, gain_fc)
      - gain -1.29 to -0.05 dB (16 of 20 outside +-0.5 dB), Q 3.46 to 3.92; worst corner
        plus the samples' 0.82 dB: -2.1 dB in the worst case, over the locked 1.5 dB if both
-       meet on one die. Open (doc/attempts/gain_centred-1.md to -3.md)
+       meet on one die. Open (doc/attempts/gain_centred-1.md to -4.md; -4 centres both on the schematic)
    * - F19 mismatch dies trimmed but never verified
      - sample 4 runs 6.3 % fast; its codes 7 and 8 both outside the window
      - serious

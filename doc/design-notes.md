@@ -370,6 +370,18 @@ made them (`signoff sim signoff/olatune.toml BENCH --corner C` from the project'
    more lag lifts every point about 0.2 dB but breaks the drawn unit's 0.6 deg (gain_centred-2).
    Not mended: gain_centred and q_centred stand in `signoff/pending`.
 
+6. **Where the gain at fc goes, and why it falls when hot (F18).** A scratch bench of the whole
+   trimmed filter with ammeters on every pin of both node pairs (schematic, before the follower
+   sources got their own diode) gave, in % of Gm3 at tt 27 C / tt 85 C / slow_lowrc 85 C
+   1.71 V: the units' outputs on BP 5.2 / 5.9 / 8.0 and on LP 3.7 / 4.0 / 5.4, the CMFBs
+   (sense and output devices, both nodes) 6.0 / 5.9 / 7.8, the units' lag a credit of -5.1 /
+   -3.4 / -1.2: net 9.8 / 12.4 / 20.2 %, -0.81 / -1.02 / -1.61 dB. The trim holds g_d, so I_p
+   rises with temperature; the weak-inversion mirror's pole rises faster than the accumulation
+   zero's cascode gm, so the lag falls from 0.57 to 0.24 deg (tt, -40 to 85 C), and xm2's drain
+   conductance (70 % of a unit's output conductance) and the output cascode's narrowing V_SD
+   raise the loss. A cascoded pair output and an inversion-capacitor zero centre gain and Q on
+   the schematic (doc/attempts/gain_centred-4.md); not drawn yet.
+
 ## Filter benches
 
 1. **No CM loop through the CMFB's ports.** A Middlebrook probe on the wires from the node pair
