@@ -68,8 +68,9 @@ and moves at most 0.93 % over the supply; the verify window (9.87 to 10.53 MHz) 
 1.49 % wider than the largest step between codes, so a die anywhere between the corners finds a
 code (none of 2001 positions a corner rejected), and all 30 mismatch samples are verified
 within one code of nominal; the gain at fc -1.29 to -0.05 dB, Q 3.46 to 3.92; THD at 100 mV
--63.0 to -79.7 dBc (the model's at 250 mV -45.2 to -62.4 dBc, against -43.5 to -62.4 dBc on the
-transistors); the model agrees with the transistors at 100 mV within 0.46 dB at tt; PSRR 40.6
+-63.0 to -79.7 dBc at each corner's own temperature and supply (the model's at 250 mV -45.2 to
+-62.4 dBc, against -43.5 to -62.4 dBc on the transistors, at each corner's own temperature and
+supply); the model agrees with the transistors at 100 mV within 0.46 dB at tt; PSRR 40.6
 dB, worst of 30 samples; noise 268 to 375 uV rms; 1.067 mW at tt. Every device of the unit
 keeps at least 68 mV of V_DS - V_dsat at the slow and cold corners over the node CM's window
 and 3 sigma of the pair's threshold. Not met (`signoff/pending`): the trim step (4.54 to 5.07
